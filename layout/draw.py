@@ -130,9 +130,12 @@ class Cut:
 
 METALS = [Metal("Metal1", rule("M1_a"), rule("M1_b"), area_rule("M1_d"))]
 METALS += [Metal(f"Metal{n}", rule("Mn_a"), rule("Mn_b"), area_rule("Mn_d")) for n in range(2, 6)]
+# The json has no endcap rule for a metal over the via below it; the deck's M2.c1 to M5.c1 take the
+# same 0.05 um as Vn.c1.
+UPPER_ENDCAP = rule("Vn_c1")
 CUTS = [Cut("Cont", CONTACT, CONTACT_SPACE, ACTIV_OVER_CONTACT, ACTIV_OVER_CONTACT, 0, rule("M1_c1")),
-        Cut("Via1", rule("V1_a"), rule("V1_b"), rule("V1_c"), rule("V1_c1"), rule("Mn_c"), rule("Mn_c1"))]
-CUTS += [Cut(f"Via{n}", rule("Vn_a"), rule("Vn_b"), rule("Vn_c"), rule("Vn_c1"), rule("Mn_c"), rule("Mn_c1")) for n in range(2, 5)]
+        Cut("Via1", rule("V1_a"), rule("V1_b"), rule("V1_c"), rule("V1_c1"), rule("Mn_c"), UPPER_ENDCAP)]
+CUTS += [Cut(f"Via{n}", rule("Vn_a"), rule("Vn_b"), rule("Vn_c"), rule("Vn_c1"), rule("Mn_c"), UPPER_ENDCAP) for n in range(2, 5)]
 METAL = {metal.name: metal for metal in METALS}
 CUT = {cut.name: cut for cut in CUTS}
 
@@ -162,9 +165,6 @@ class Canvas:
 
     def text(self, layer, string, x, y):
         self.shapes(layer).insert(db.Text(string, db.Trans(x, y)))
-
-    def region(self, name):
-        return db.Region(self.shapes(LAYERS[name]))
 
     def write(self, path):
         path = Path(path)
@@ -349,17 +349,23 @@ def orient(vertical, along, crosswise):
 def mos(canvas, kind, x, y, w, l, fingers=1):
     """A transistor with fingers gates in a row along x and a contact on each source and drain.
 
-    (x, y) is the centre of the leftmost contact. A pmos also gets pSD and an n-well with the kit's
-    margins. Each region gets one contact; the caller adds more where resistance matters."""
+    (x, y) is the centre of the leftmost contact. Each region gets one contact under a Metal1 strap,
+    and each gate runs on upwards until it meets the poly area rule. A pmos also gets pSD and an n-well
+    with the kit's margins."""
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"kind is nmos or pmos, not {kind}")
     items = [Contacted()]
     for _ in range(fingers):
         items += [Gate(w, l), Contacted()]
     strip = chain(canvas, x, y, items, vertical=False)
+    gate_low, gate_high = across(y, w, "centre")
+    poly_top = max(gate_high + POLY_ENDCAP, gate_low - POLY_ENDCAP + on_grid(math.ceil(POLY_AREA / l)))
+    for start, end in strip.gates:
+        canvas.rect("GatPoly", start, gate_high, end, poly_top)
+    for centre in strip.contacts:
+        pad(canvas, "Metal1", centre, y, CONTACT, CONTACT + 2 * CUT["Cont"].above_end)
     if kind == "pmos":
         low, high = across(y, max(w, CONTACTED), "centre")
-        gate_low, gate_high = across(y, w, "centre")
         bottom = min(low - PSD_OVER_P_IN_NWELL, gate_low - PSD_OVER_PGATE)
         top = max(high + PSD_OVER_P_IN_NWELL, gate_high + PSD_OVER_PGATE)
         canvas.rect("pSD", strip.bounds[0] - PSD_OVER_P_IN_NWELL, bottom, strip.bounds[-1] + PSD_OVER_P_IN_NWELL, top)

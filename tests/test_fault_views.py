@@ -26,15 +26,15 @@ def gate_widths(gds):
     layout.read(str(gds))
     top = layout.top_cell()
     region = lambda pair: db.Region(top.begin_shapes_rec(layout.layer(*pair)))
-    gates = (region(ACTIV) & region(GATPOLY)).merged()
-    poly = region(GATPOLY).merged()
+    activ, poly = region(ACTIV), region(GATPOLY)
+    diffusion = activ - poly
     widths = []
-    for gate in gates.each():
+    for gate in (activ & poly).merged().each():
         box = gate.bbox()
-        # The gate width runs along the poly finger, which crosses the active area.
-        finger = [shape.bbox() for shape in poly.interacting(db.Region(gate)).each()][0]
-        vertical = finger.height() > finger.width()
-        widths.append(round((box.height() if vertical else box.width()) * layout.dbu, 3))
+        # Source and drain lie beside the gate along its length, so the width runs across them.
+        sideways = db.Region(db.Box(box.left - 1, box.bottom + 1, box.right + 1, box.top - 1))
+        across = diffusion.interacting(sideways).count() >= 2
+        widths.append(round((box.height() if across else box.width()) * layout.dbu, 3))
     return sorted(widths)
 
 
