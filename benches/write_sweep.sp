@@ -17,7 +17,11 @@ tran 0.1n 1020n 0 0.2n
 
 * The ramp is slow next to the cell, so the first sample past the flip gives the
 * static trip point. A cell that never flips, or started at 0, reads 0 mV.
-let started = (v(xdut.q)[0] - v(xdut.qb)[0]) gt 0.8*supply
+* The start is judged from 5 to 9 ns, not at 0: the first point is the .ic value
+* itself. Half the supply leaves room for the read bump on QB.
+let early = (time gt 5n) * (time lt 9n)
+let held = v(xdut.q) - v(xdut.qb)
+let started = vecmin(held * early + supply * (1 - early)) gt 0.5*supply
 let flipped = v(xdut.q) lt v(xdut.qb)
 let margin_mv = 1e3 * started * vecmax(v(bl) * flipped)
 if started eq 0

@@ -44,7 +44,14 @@ Every figure below is from the extracted netlist of the run `make test` on 2026-
 | fs_cold | 225.27 | 408.12 | 179.99 |
 | fs_hot | 174.61 | 469.08 | 176.94 |
 
-The leakage row is given at tt only. On the schematic the same bench reads 3.94 nA at ff_hot and 1.02 nA at fs_hot, which matters for the retention current of a large array.
+The leakage row is given at tt only. The same bench on the schematic at the hot corners (`signoff sim signoff/sherd.toml leakage --schematic --at vdd=0.5 --corner C`, 2026-12-23, not a sign-off) reads more than the tt limit at two of them, which matters for the retention current of a large array:
+
+| Corner | Cell leakage at 0.5 V (nA) |
+|---|---|
+| ff_hot | 3.94 |
+| fs_hot | 1.02 |
+| sf_hot | 0.62 |
+| ss_hot | 0.055 |
 
 ### Planted faults
 
@@ -61,7 +68,7 @@ Neither cell fault is caught at these sizes, and the sizes are not changed to ca
 |---|---|---|
 | butterfly_read | snm_mv | Q and then QB forced and swept with WL, BL and BLB at VDD. `sherd/snm.py` takes the smaller lobe's largest square. |
 | butterfly_hold | snm_mv | as above with WL at 0 |
-| write_sweep | margin_mv | BL ramped from VDD to 0 in 1 us with WL at VDD and Q starting at 1. The margin is BL at the flip. |
+| write_sweep | margin_mv | BL ramped from VDD to 0 in 1 us with WL at VDD and Q starting at 1. The margin is BL at the flip; a cell that never flips or did not start at 1 reads 0. |
 | leakage | cell_na | VDD, BL and BLB at the supply, WL at 0. The larger total of the two stored states. |
 
-The SNM code agrees with a rotated-axes construction done inside ngspice to within 0.01 mV at tt (`tests/test_snm.py`).
+The SNM code agrees with a rotated-axes construction done inside ngspice to within 0.01 mV at tt (`tests/test_snm.py`). At tt and 1.2 V the write margin of the ramp (376.2 mV) agrees with a DC sweep of BL from the held state (377.0 mV), and a 1 GOhm resistor added from either storage node to VSS raises the leakage figure by the hand figure of 0.5 nA at 0.5 V in both stored states (`tests/test_benches.py`).
