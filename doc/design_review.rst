@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, with hand calculations and short schematic-level decks on the kit's models. This page is the project's own record of the findings and of what covers each one now. A finding is covered only where the named test or run exists in this repository.
+*Design review of the SHERD plan* records the findings on the plan made before any design work, with hand calculations and short schematic-level decks on the kit's models. This page is the project's own record of the findings and of what covers each one now. A finding is covered only where the named test or run exists in this repository.
 
 Plan review
 -----------
