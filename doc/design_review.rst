@@ -64,7 +64,7 @@ Plan review
 Second review
 -------------
 
-These cases came from a second reading of the plan and the specification, without simulation.
+These cases came from a second reading of the plan and the specification, without simulation. The shortest run that shows each on the one block built so far, the bitcell at the schematic level, is named in the last column; both cases hold.
 
 .. list-table::
    :header-rows: 1
@@ -79,9 +79,9 @@ These cases came from a second reading of the plan and the specification, withou
      - Each dwell of the 1.3 us bench is about 330 ns, so the bitlines are still charged when the array wakes. After a real sleep a bitline leaks to near 0 V. If the first precharge, on a rail that is still rising, leaves it low, the word line writes a 0 into a cell that stores 1. Every row would still pass.
      - high
      - The macro bench pulls every bitline to VSS during the dwell and releases it just before SLEEP falls. If a read then fails, the word lines are held off after wake until the bitlines are precharged.
-     - not covered yet (the macro is not built). The rule is in the macro's description (``doc/sram8x8.md``) and the case stands under ``sherd:spec:pattern_errors`` in ``signoff/pending``.
+     - ``tests/cases/r2_1_discharged_bitlines.sp`` on the schematic bitcell (2026-12-23): a 5 ns word line onto both bitlines at 0 V to 0.35 V loses a stored 1 at fs_hot (and at some levels at tt and ss_cold), from 0.4 V the cell keeps it at ss_cold, tt, ff_hot, fs_hot and sf_cold. The macro is not built, so the case is not covered yet. The rule is in the macro's description (``doc/sram8x8.md``) and the case stands under ``sherd:spec:pattern_errors`` in ``signoff/pending``.
    * - R2-2
      - WLE falls on the same edge at which a synchronous sequencer changes ADDR, DIN and WE. If the new address reaches the row gates first, another word opens while the bitlines still carry the written data. Ascending writes hide the damage, so the bench passes.
      - high
      - The port table requires ADDR, DIN and WE to hold until every word line is low, with the time measured at the slowest corner, and the sequencer changes them only after that time. The bench also writes in a non-ascending order.
-     - not covered yet (the macro and sequencer are not built). The rule is in the macro's description (``doc/sram8x8.md``) and the case stands under ``sequencer:icarus`` and ``sherd:spec:pattern_errors`` in ``signoff/pending``.
+     - ``tests/cases/r2_2_word_line_glitch.sp`` on the schematic bitcell (2026-12-23): with BL at 0 and BLB at 1.2 V, a word-line pulse of 20 ps between 20 ps edges flips the cell at tt, ff_hot, ff_cold and fs_hot, and 40 ps does at ss_cold and sf_cold. The macro and sequencer are not built, so the case is not covered yet. The rule is in the macro's description (``doc/sram8x8.md``) and the case stands under ``sequencer:icarus`` and ``sherd:spec:pattern_errors`` in ``signoff/pending``.

@@ -17,6 +17,6 @@
 
 ## Rules for the user and the sequencer
 
-ADDR, DIN and WE must hold their values after WLE falls until every word line is low. A new address that reaches the row decoder before the word line has fallen opens a second word while the bitlines still carry the written data, and overwrites it. The hold time will be measured on the extracted macro at the slowest corner and entered here, and the sequencer changes these inputs only after it.
+ADDR, DIN and WE must hold their values after WLE falls until every word line is low. A new address that reaches the row decoder before the word line has fallen opens a second word while the bitlines still carry the written data, and overwrites it. On the lone bitcell (schematic, no bitline or word-line load), a word-line pulse of 20 ps between 20 ps edges already overwrites the cell at tt, ff, fs_hot and the cold slow corners, so no glitch on a row can be tolerated. The hold time will be measured on the extracted macro at the slowest corner and entered here, and the sequencer changes these inputs only after it.
 
-The first read after a long retention may find bitlines that have leaked to near 0 V. The bench therefore pulls every bitline to VSS during the dwell and releases it just before SLEEP falls, so the pattern test covers a wake with discharged bitlines. If a read then fails, the word lines must stay off after wake until the bitlines are precharged.
+The first read after a long retention may find bitlines that have leaked to near 0 V. The bench therefore pulls every bitline to VSS during the dwell and releases it just before SLEEP falls, so the pattern test covers a wake with discharged bitlines. On the lone bitcell (schematic), a 5 ns word line at 1.2 V onto both bitlines held at 0.35 V or below loses a stored 1 at fs_hot, and at 0.4 V it keeps it at all five corner types run; the precharge must therefore bring both bitlines well above 0.4 V before the first word line rises. If a read then fails, the word lines must stay off after wake until the bitlines are precharged.
