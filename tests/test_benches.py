@@ -1,12 +1,10 @@
 """The write and leakage decks, run with ngspice on the kit at tt."""
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from ngspice_run import run_ngspice
 from sherd import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,11 +17,6 @@ def run_bench(folder, bench, vdd, extra="", tail=""):
     `tail` goes after the bench, for a second measurement on the same deck.
     Returns the printed `name = value` figures and the log.
     """
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "\nset num_threads=1\n")
     cell = folder / "sherd_bitcell.spice"
     netlist.write(folder)
     text = cell.read_text()
@@ -35,14 +28,9 @@ def run_bench(folder, bench, vdd, extra="", tail=""):
         ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
         f".include {cell.name}\n.param vdd={vdd}\n.temp 27\n.include bench.sp\n{tail}\n"
         ".control\nshowmod n.xdut.xpd0.nsg13_lv_nmos : level\n.endc\n.end\n")
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run([ngspice, "-b", "top.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    assert "PSP103VA" in log, "ngspice loaded no PSP model"
+    stdout, log = run_ngspice(folder, "top.sp")
     figures = {name: float(value) for name, value in
-               re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+               re.findall(r"^(\w+) = (\S+)$", stdout, re.MULTILINE)}
     return figures, log
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from ngspice_run import run_ngspice
 from sherd import netlist
 from sherd.snm import Butterfly, SnmError, margins, read, snm, snm_file
 
@@ -170,27 +171,15 @@ def test_post_without_run_folder():
 # Second method: rotated axes inside ngspice, on the same run as the read bench
 
 def test_read_snm_matches_rotated_axes(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    init = (kit / ".spiceinit").read_text() + "\nset num_threads=1\n"
-    (tmp_path / ".spiceinit").write_text(init)
     netlist.write(tmp_path)
     shutil.copy(ROOT / "benches" / "butterfly_read.sp", tmp_path)
     shutil.copy(CASES / "butterfly_diagonal.sp", tmp_path)
-
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run([ngspice, "-b", "butterfly_diagonal.sp"], cwd=tmp_path, env=env,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    assert "PSP103VA" in log, "ngspice loaded no PSP model"
+    stdout, log = run_ngspice(tmp_path, "butterfly_diagonal.sp")
     errors = [line for line in log.splitlines() if "error" in line.lower()]
     assert not errors, errors
 
-    figures = dict(re.findall(r"^(lobe_\w+_mv) = (\S+)$", result.stdout, re.MULTILINE))
-    assert set(figures) == {"lobe_low_mv", "lobe_high_mv"}, result.stdout
+    figures = dict(re.findall(r"^(lobe_\w+_mv) = (\S+)$", stdout, re.MULTILINE))
+    assert set(figures) == {"lobe_low_mv", "lobe_high_mv"}, stdout
     ours = margins(read(tmp_path / "butterfly.dat"))
     assert ours.snm > 0.1
     assert ours.q_low * 1e3 == pytest.approx(float(figures["lobe_low_mv"]), abs=1.0)
