@@ -7,13 +7,15 @@ CELLS := sherd_bitcell
 LAYOUT_sherd_bitcell := layout/bitcell.py
 
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
+SWEEP_SOURCES := design/sizes.toml signoff/sherd.limits.toml sherd/sweep.py sherd/spice.py sherd/corners.py sherd/sizes.py
+FIT_SOURCES := sherd/ekv.py sherd/fit.py
 
 # Runs a recipe line and prints its wall time, for the CI log.
 timed = @start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv views netlists layouts commit-netlists signoff test unit clean
+.PHONY: all venv views netlists layouts commit-netlists sweeps fit fit-check signoff test unit clean
 
-all: commit-netlists signoff
+all: commit-netlists fit-check signoff
 
 venv: $(VENV)/stamp
 
@@ -36,6 +38,21 @@ layouts: $(VENV)/stamp
 commit-netlists: netlists
 	cp $(NETLISTS) netlists/
 
+# EKV fit: device sweeps at every corner, the fit, and the gm/ID check of Eq. 2
+sweeps: build/sweeps/stamp
+
+build/sweeps/stamp: $(VENV)/stamp $(SWEEP_SOURCES)
+	$(PY) -m sherd sweep
+	touch $@
+
+fit: build/fit/ekv.json
+
+build/fit/ekv.json: build/sweeps/stamp $(FIT_SOURCES)
+	$(PY) -m sherd fit
+
+fit-check: fit
+	$(PY) -m sherd fit --check
+
 signoff: views
 	signoff run signoff/sherd.toml
 
@@ -46,6 +63,8 @@ test:
 	$(call timed,venv,$(MAKE) --no-print-directory venv)
 	$(call timed,unit tests,$(MAKE) --no-print-directory unit)
 	$(call timed,views,$(MAKE) --no-print-directory views)
+	$(call timed,sweeps and fit,$(MAKE) --no-print-directory fit)
+	$(call timed,fit check,$(MAKE) --no-print-directory fit-check)
 	$(call timed,signoff,signoff run signoff/sherd.toml)
 
 clean:

@@ -7,6 +7,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "sizes.toml"
 
+# The kit device of every entry in the sizes file, by block and name
+MODELS = {
+    "bitcell": {"pd": "sg13_lv_nmos", "ax": "sg13_lv_nmos", "pu": "sg13_lv_pmos"},
+}
+
 
 class SizesError(Exception):
     pass
@@ -39,3 +44,13 @@ def device(table, block, name):
     if size.w <= 0 or size.l <= 0 or size.fingers < 1:
         raise SizesError(f"sizes: {block}.{name} has a size that can't be drawn: {size}")
     return size
+
+
+def geometries(table):
+    """Every (model, finger width, length) that the sizes file draws, sorted."""
+    found = set()
+    for block, devices in MODELS.items():
+        for name, model in devices.items():
+            size = device(table, block, name)
+            found.add((model, size.w, size.l))
+    return sorted(found)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ngspice_run import run_ngspice
+from sherd.spice import run as run_ngspice
 from sherd import netlist
 
 ROOT = Path(__file__).resolve().parent.parent

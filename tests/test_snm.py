@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ngspice_run import run_ngspice
+from sherd.spice import run as run_ngspice
 from sherd import netlist
 from sherd.snm import Butterfly, SnmError, margins, read, snm, snm_file
 

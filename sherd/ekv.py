@@ -1,0 +1,205 @@
+"""The EKV model of "Ultra-Low-Voltage IC Design Methods", section 2.1 and 2.2, and its fit to sweeps.
+
+Voltages are source-referenced and positive in the device's own sense, so one set of formulas
+serves both devices. W and L are in um, currents in A, and I_spec is the current of one square.
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import least_squares
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# Inversion coefficients that the current fit uses. A window from 0.1 to 10 puts the worst gm/ID
+# error of the short NMOS at 16.5 % at tt; reaching down to 0.01 and up to 30 gives 13 %.
+FIT_WINDOW = (0.01, 30.0)
+# Inversion coefficients that the gm/ID check judges
+CHECK_WINDOW = (0.1, 10.0)
+CHECK_BAR = 0.15
+# The fit window is chosen from the fitted I_spec, so it is settled by repeating the fit.
+FIT_ROUNDS = 10
+MIN_FIT_POINTS = 20
+MIN_CHECK_POINTS = 10
+# The knee is where the weak-inversion current reaches this fraction of its saturated value.
+KNEE_FRACTION = 0.98
+# Drain voltages over which the weak-inversion current is taken as saturated (its slope is the DIBL's)
+OUTPUT_TAIL = (0.3, 0.6)
+# Inversion coefficient sought for the weak-inversion output curve
+WEAK_IC = 0.01
+
+
+class FitError(Exception):
+    pass
+
+
+def thermal_voltage(temp):
+    """kT/q in V at `temp` in degrees C."""
+    return BOLTZMANN * (temp + 273.15) / CHARGE
+
+
+def inversion(vgs, vth, n, ut):
+    """Eq. 1: the inversion coefficient at a gate voltage."""
+    return np.logaddexp(0.0, (np.asarray(vgs, dtype=float) - vth) / (2 * n * ut)) ** 2
+
+
+def current(vgs, vds, vth, n, ispec, ratio, ut):
+    """Drain current I_spec W/L (IC_f - IC_r), with IC_r from Eq. 1 at VGS - n VDS."""
+    return ispec * ratio * (inversion(vgs, vth, n, ut) - inversion(np.asarray(vgs) - n * np.asarray(vds), vth, n, ut))
+
+
+def gmid(ic, n, ut):
+    """Eq. 2: gm/ID in 1/V at an inversion coefficient."""
+    return 1.0 / (n * ut * (0.5 + np.sqrt(0.25 + np.asarray(ic, dtype=float))))
+
+
+def threshold(vbs, vth0, gamma, phi2f):
+    """Eq. 3: the threshold voltage at a bulk-source voltage."""
+    return vth0 + gamma * (np.sqrt(phi2f - np.asarray(vbs, dtype=float)) - np.sqrt(phi2f))
+
+
+@dataclass(frozen=True)
+class Eq1:
+    vth: float
+    n: float
+    ispec: float
+    # RMS of the relative current error over the fit window, and the points in it
+    rms: float
+    points: int
+
+
+def _positive(vgs, ids):
+    keep = ids > 0
+    return np.asarray(vgs)[keep], np.asarray(ids)[keep]
+
+
+def fit_current(vgs, vds, ids, ratio, ut, window=FIT_WINDOW):
+    """Fits VTH, n and I_spec of Eq. 1 to a transfer curve, on the relative current error."""
+    vgs, ids = _positive(vgs, ids)
+    if len(vgs) < MIN_FIT_POINTS:
+        raise FitError(f"only {len(vgs)} points carry current")
+
+    # start from n = 1.3 and 300 nA, with VTH where the current reaches IC = ln(2)^2
+    n, ispec = 1.3, 300e-9
+    order = np.argsort(ids)
+    vth = float(np.interp(np.log(np.log(2) ** 2 * ispec * ratio), np.log(ids[order]), vgs[order]))
+    params = np.array([vth, n, np.log(ispec)])
+    chosen, seen = None, []
+    for _ in range(FIT_ROUNDS):
+        ic = ids / (np.exp(params[2]) * ratio)
+        keep = (ic >= window[0]) & (ic <= window[1])
+        # settled, or swapping a point at the window's edge back and forth
+        if any(np.array_equal(keep, earlier) for earlier in seen):
+            break
+        seen.append(keep)
+        if keep.sum() < MIN_FIT_POINTS:
+            raise FitError(f"only {keep.sum()} points lie between IC = {window[0]:g} and {window[1]:g}")
+        chosen = keep
+
+        def residual(p, v=vgs[keep], i=ids[keep]):
+            return np.log(current(v, vds, p[0], p[1], np.exp(p[2]), ratio, ut)) - np.log(i)
+
+        params = least_squares(residual, params, bounds=([-1.0, 0.8, np.log(1e-12)], [2.0, 4.0, np.log(1e-2)]),
+                               xtol=1e-12, ftol=1e-12, gtol=1e-12).x
+    else:
+        raise FitError(f"the fit window did not settle in {FIT_ROUNDS} rounds")
+
+    error = current(vgs[chosen], vds, params[0], params[1], np.exp(params[2]), ratio, ut) / ids[chosen] - 1
+    return Eq1(float(params[0]), float(params[1]), float(np.exp(params[2])),
+               float(np.sqrt(np.mean(error ** 2))), int(chosen.sum()))
+
+
+@dataclass(frozen=True)
+class Body:
+    gamma: float
+    phi2f: float
+    # VBS and the VTH fitted there, and the largest miss of Eq. 3 in V
+    vbs: tuple
+    vth: tuple
+    miss: float
+
+
+def fit_body(vbs, vth):
+    """Fits gamma and 2 phiF of Eq. 3 to VTH against VBS, with VTH0 the value at VBS = 0."""
+    vbs, vth = np.asarray(vbs, dtype=float), np.asarray(vth, dtype=float)
+    if len(vbs) < 3 or not np.any(vbs == 0):
+        raise FitError(f"Eq. 3 needs VBS = 0 and two more levels, found {list(vbs)}")
+    if np.any(vbs > 0):
+        raise FitError("Eq. 3 is fitted on reverse body bias only")
+    vth0 = float(vth[vbs == 0][0])
+    result = least_squares(lambda p: threshold(vbs, vth0, p[0], p[1]) - vth, [0.3, 0.8],
+                           bounds=([0.0, 0.1], [3.0, 3.0]), xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    gamma, phi2f = result.x
+    order = np.argsort(-vbs)
+    return Body(float(gamma), float(phi2f), tuple(float(v) for v in vbs[order]),
+                tuple(float(v) for v in vth[order]), float(np.max(np.abs(result.fun))))
+
+
+def fit_threshold(vgs, vds, ids, n, ispec, ratio, ut, window=FIT_WINDOW):
+    """VTH alone, with n and I_spec held, on the points whose forward IC lies in the window."""
+    vgs, ids = _positive(vgs, ids)
+    ic = ids / (ispec * ratio)
+    keep = (ic >= window[0]) & (ic <= window[1])
+    if keep.sum() < MIN_FIT_POINTS:
+        raise FitError(f"only {keep.sum()} points lie between IC = {window[0]:g} and {window[1]:g}")
+    start = float(np.interp(np.log(np.log(2) ** 2 * ispec * ratio), np.log(np.sort(ids)), vgs[np.argsort(ids)]))
+    result = least_squares(lambda p: np.log(current(vgs[keep], vds, p[0], n, ispec, ratio, ut)) - np.log(ids[keep]),
+                           [start], bounds=([-1.0], [2.0]), xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    return float(result.x[0])
+
+
+def knee(vds, ids, ut, tail=OUTPUT_TAIL, fraction=KNEE_FRACTION):
+    """The drain voltage above which the weak-inversion current counts as saturated.
+
+    In weak inversion ID goes as 1 - exp(-VDS/UT), which reaches `fraction` of its end value where
+    its relative slope d ln ID / dVDS has fallen to (1 - fraction) / fraction / UT. The knee is
+    where the slope falls that far above the slope of the saturated tail. We take the slope rather
+    than a line through the tail, because the short devices' weak-inversion current still curves
+    upwards with VDS (barrier lowering) and the line would then move the knee to about 270 mV.
+    """
+    vds, ids = np.asarray(vds, dtype=float), np.asarray(ids, dtype=float)
+    keep = ids > 0
+    vds, ids = vds[keep], ids[keep]
+    if len(vds) < 10 or np.any(np.diff(vds) <= 0):
+        raise FitError("the output curve needs ten or more points with current, in rising VDS")
+    slope = np.gradient(np.log(ids), vds)
+    tail_points = (vds >= tail[0]) & (vds <= tail[1])
+    if tail_points.sum() < 10:
+        raise FitError(f"the output curve has no saturated tail from {tail[0]:g} V to {tail[1]:g} V")
+    excess = slope - np.median(slope[tail_points])
+    bound = (1 - fraction) / fraction / ut
+    # VDS rises, so the points below the tail are a prefix and keep their indices
+    above = np.flatnonzero(excess[vds < tail[0]] > bound)
+    if len(above) == 0:
+        raise FitError("the output curve is saturated from its first point, so it has no knee")
+    last = above[-1]
+    if last + 1 >= len(vds) or vds[last + 1] >= tail[0]:
+        raise FitError(f"the output curve does not saturate below {tail[0]:g} V")
+    # between the last point above the bound and the next one
+    x0, x1, y0, y1 = vds[last], vds[last + 1], excess[last], excess[last + 1]
+    return float(x0 + (bound - y0) * (x1 - x0) / (y1 - y0))
+
+
+@dataclass(frozen=True)
+class Check:
+    worst: float
+    ic: float
+    points: int
+
+
+def gmid_error(vgs, ids, n, ispec, ratio, ut, window=CHECK_WINDOW):
+    """The largest relative error of Eq. 2 against dID/dVGS / ID, over the points in the IC window."""
+    vgs, ids = np.asarray(vgs, dtype=float), np.asarray(ids, dtype=float)
+    if len(vgs) < 3 or np.any(np.diff(vgs) <= 0):
+        raise FitError("the transfer curve needs three or more points in rising VGS")
+    simulated = np.gradient(ids, vgs) / ids
+    ic = ids / (ispec * ratio)
+    keep = (ic >= window[0]) & (ic <= window[1]) & (ids > 0)
+    # the end points have one-sided derivatives
+    keep[[0, -1]] = False
+    if keep.sum() < MIN_CHECK_POINTS:
+        raise FitError(f"only {keep.sum()} points lie between IC = {window[0]:g} and {window[1]:g}")
+    error = np.abs(gmid(ic[keep], n, ut) - simulated[keep]) / np.abs(simulated[keep])
+    worst = int(np.argmax(error))
+    return Check(float(error[worst]), float(ic[keep][worst]), int(keep.sum()))

@@ -1,0 +1,179 @@
+"""`sherd fit`: the EKV parameters of every swept device and corner, and the gm/ID check."""
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+from . import ekv, sizes, sweep
+
+FIT = sizes.ROOT / "build" / "fit"
+FAIL_TEXT = "gm/ID error above 15 %"
+
+
+class CheckError(Exception):
+    pass
+
+
+def fit_one(data):
+    """All fitted figures of one sweep, as a JSON-ready dict."""
+    run = data.run
+    ut = ekv.thermal_voltage(run.corner.temp)
+    vdd = run.corner.vdd
+
+    # Eq. 1 at every body level; the one at VBS = 0 is the device's fit
+    levels = {}
+    for vbs, (vgs, ids) in data.saturation.items():
+        levels[vbs] = ekv.fit_current(vgs, vdd, ids, run.ratio, ut)
+    main = levels[0.0]
+    body = ekv.fit_body(list(levels), [fit.vth for fit in levels.values()])
+
+    vgs, ids = data.linear
+    vth_linear = ekv.fit_threshold(vgs, sweep.VDS_SMALL, ids, main.n, main.ispec, run.ratio, ut)
+
+    # the output curve nearest IC = 0.01 at the top of its drain sweep
+    def weakness(item):
+        _, (_, current) = item
+        return abs(np.log(current[-1] / (main.ispec * run.ratio) / ekv.WEAK_IC))
+
+    gate, (drain, current) = min(data.output.items(), key=weakness)
+    weak_ic = float(current[-1] / (main.ispec * run.ratio))
+    if not 0.1 * ekv.WEAK_IC <= weak_ic <= 10 * ekv.WEAK_IC:
+        raise ekv.FitError(f"{data.source}: no output curve lies in weak inversion (nearest IC {weak_ic:.3g})")
+    knee = ekv.knee(drain, current, ut)
+
+    return {
+        "model": run.model, "w": run.w, "l": run.l, "corner": run.corner.name,
+        "process": run.corner.process, "temp": run.corner.temp, "vdd": vdd, "ut": ut,
+        "vth": main.vth, "n": main.n, "ispec": main.ispec, "rms": main.rms, "points": main.points,
+        "gamma": body.gamma, "phi2f": body.phi2f, "body_vbs": body.vbs, "body_vth": body.vth,
+        "body_miss": body.miss, "body_n": [levels[vbs].n for vbs in body.vbs],
+        "vth_linear": vth_linear, "dibl": (vth_linear - main.vth) / (vdd - sweep.VDS_SMALL),
+        "knee_vgs": gate, "knee_ic": weak_ic, "knee": knee, "floor": 4 * ut,
+    }
+
+
+def fit_all(runs, sweeps=sweep.SWEEPS, out=FIT, plots=True):
+    fits, curves = [], []
+    for run in runs:
+        data = sweep.read(Path(sweeps) / f"{run.tag}.csv", run)
+        try:
+            fits.append(fit_one(data))
+        except ekv.FitError as error:
+            raise ekv.FitError(f"{run.tag}: {error}") from None
+        curves.append(data)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    document = {"kit": sweep.spice.KIT, "fit_window": ekv.FIT_WINDOW, "fits": fits}
+    (out / "ekv.json").write_text(json.dumps(document, indent=1) + "\n")
+    (out / "table.md").write_text(table(fits))
+    if plots:
+        plot(fits, curves, out / "plots")
+    return fits
+
+
+def key(run_or_fit):
+    if isinstance(run_or_fit, dict):
+        return (run_or_fit["model"], run_or_fit["w"], run_or_fit["l"], run_or_fit["corner"])
+    return (run_or_fit.model, run_or_fit.w, run_or_fit.l, run_or_fit.corner.name)
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no fit; run `sherd fit` first")
+    try:
+        document = json.loads(path.read_text())
+        fits = document["fits"]
+        kit = document["kit"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise CheckError(f"{path}: not a fit file ({error})") from None
+    if kit != sweep.spice.KIT:
+        raise CheckError(f"{path}: a fit of kit {kit!r}")
+    return fits
+
+
+def check(runs, fits, sweeps=sweep.SWEEPS):
+    """The worst gm/ID error of each run, in the order of `runs`: a list of (run, Check)."""
+    by_key = {key(fit): fit for fit in fits}
+    results = []
+    for run in runs:
+        fit = by_key.get(key(run))
+        if fit is None:
+            raise CheckError(f"the fit has no entry for {run.tag}; run `sherd fit` again")
+        data = sweep.read(Path(sweeps) / f"{run.tag}.csv", run)
+        vgs, ids = data.saturation[0.0]
+        try:
+            results.append((run, ekv.gmid_error(vgs, ids, float(fit["n"]), float(fit["ispec"]), run.ratio,
+                                                ekv.thermal_voltage(run.corner.temp))))
+        except (ekv.FitError, KeyError, TypeError, ValueError) as error:
+            raise CheckError(f"{run.tag}: {error}") from None
+    return results
+
+
+def worst(results):
+    return max(results, key=lambda item: item[1].worst)
+
+
+def report(results):
+    low, high = ekv.CHECK_WINDOW
+    lines = [f"gm/ID of Eq. 2 against the sweeps, IC {low:g} to {high:g}, bar {ekv.CHECK_BAR:.0%}",
+             f"{'device':14} {'w':>5} {'l':>5}  {'corner':8} {'worst':>8} {'at IC':>6}"]
+    for run, result in results:
+        mark = "  above the bar" if result.worst > ekv.CHECK_BAR else ""
+        lines.append(f"{run.model:14} {run.w:5.2f} {run.l:5.2f}  {run.corner.name:8} "
+                     f"{100 * result.worst:6.2f} % {result.ic:6.2f}{mark}")
+    run, result = worst(results)
+    lines.append(f"worst: {100 * result.worst:.2f} % at IC {result.ic:.2f}, {run.tag}")
+    return "\n".join(lines)
+
+
+def failures(results):
+    return [(run, result) for run, result in results if result.worst > ekv.CHECK_BAR]
+
+
+def table(fits):
+    lines = ["| Device | W/L (um) | Corner | VTH (mV) | n | I_spec (nA) | gamma (V^0.5) | 2 phiF (V) "
+             "| VTH at 50 mV (mV) | Knee (mV) | 4 kT/q (mV) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for fit in fits:
+        lines.append(f"| {fit['model']} | {fit['w']:g}/{fit['l']:g} | {fit['corner']} | {1e3 * fit['vth']:.1f} "
+                     f"| {fit['n']:.3f} | {1e9 * fit['ispec']:.1f} | {fit['gamma']:.3f} | {fit['phi2f']:.3f} "
+                     f"| {1e3 * fit['vth_linear']:.1f} | {1e3 * fit['knee']:.1f} | {1e3 * fit['floor']:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+def plot(fits, curves, folder):
+    """One figure for each geometry, a panel for each corner: Eq. 2 against the simulated gm/ID."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    groups = {}
+    for fit, data in zip(fits, curves):
+        groups.setdefault((fit["model"], fit["w"], fit["l"]), []).append((fit, data))
+    for (model, w, l), members in groups.items():
+        columns = 3
+        rows = -(-len(members) // columns)
+        figure, axes = plt.subplots(rows, columns, figsize=(4 * columns, 3 * rows), squeeze=False, sharey=True)
+        for axis in axes.flat[len(members):]:
+            axis.set_visible(False)
+        for axis, (fit, data) in zip(axes.flat, members):
+            vgs, ids = data.saturation[0.0]
+            ic = ids / (fit["ispec"] * data.run.ratio)
+            simulated = np.gradient(ids, vgs) / ids
+            keep = (ic > 1e-3) & (ic < 1e3)
+            axis.semilogx(ic[keep], simulated[keep], ".", markersize=2, label="simulated")
+            axis.semilogx(ic[keep], ekv.gmid(ic[keep], fit["n"], fit["ut"]), "-", label="Eq. 2")
+            axis.axvspan(*ekv.CHECK_WINDOW, alpha=0.1)
+            axis.set_title(f"{fit['corner']}", fontsize=9)
+            axis.set_xlabel("IC")
+            axis.set_ylabel("gm/ID (1/V)")
+            axis.grid(True, which="both", alpha=0.3)
+        axes.flat[0].legend(fontsize=8)
+        figure.suptitle(f"{model} W/L = {w:g}/{l:g} um")
+        figure.tight_layout()
+        figure.savefig(folder / f"{model}_w{w:g}_l{l:g}.png", dpi=80)
+        plt.close(figure)

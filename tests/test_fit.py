@@ -1,0 +1,252 @@
+"""The EKV formulas, the fit and the gm/ID check, on sweeps made from the formulas."""
+import json
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import synthetic
+from sherd import cli, corners, ekv, fit, sweep
+
+CASES = Path(__file__).resolve().parent / "cases"
+LIMITS = CASES / "fit_limits.toml"
+SIZES = CASES / "fit_sizes.toml"
+TT = corners.Corner("tt", "tt", 27.0, 1.2)
+UT_27 = 1.380649e-23 * 300.15 / 1.602176634e-19
+
+
+def check_command(folder, *extra):
+    return cli.main(["fit", "--check", "--limits", str(LIMITS), "--sizes", str(SIZES),
+                     "--sweeps", str(folder), "--out", str(folder), *extra])
+
+
+# Formulas against hand figures
+
+def test_eq2_at_one_point_by_hand():
+    # n = 1.3 at 27 C, IC = 2: 1 / (1.3 * 25.865 mV * (0.5 + 1.5)) = 14.870 / V
+    assert UT_27 == pytest.approx(0.025865, abs=1e-6)
+    assert ekv.gmid(2.0, 1.3, UT_27) == pytest.approx(14.870, abs=0.002)
+    # weak inversion tends to 1 / (n UT)
+    assert ekv.gmid(1e-9, 1.3, UT_27) == pytest.approx(1 / (1.3 * UT_27), rel=1e-6)
+
+
+def test_eq1_at_threshold_is_ln2_squared():
+    assert ekv.inversion(0.4, 0.4, 1.3, UT_27) == pytest.approx(math.log(2) ** 2)
+
+
+def test_eq3_shift_by_hand():
+    # gamma 0.2, 2 phiF 0.8, VBS = -0.4: 0.2 * (sqrt(1.2) - sqrt(0.8)) = 40.20 mV, upwards
+    assert ekv.threshold(-0.4, 0.4, 0.2, 0.8) - 0.4 == pytest.approx(0.040204, abs=1e-6)
+
+
+def test_reverse_current_cancels_at_zero_drain_voltage():
+    assert ekv.current(0.6, 0.0, 0.4, 1.3, 300e-9, 2.0, UT_27) == 0
+
+
+# Fit on curves made from Eq. 1 and Eq. 3
+
+@pytest.fixture(scope="module")
+def exact_fits(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("exact")
+    runs = synthetic.plan(LIMITS, SIZES)
+    synthetic.write_all(folder, runs)
+    return runs, fit.fit_all(runs, folder, folder / "fit", plots=False)
+
+
+def test_fit_recovers_eq1_parameters(exact_fits):
+    _, fits = exact_fits
+    for entry in fits:
+        assert entry["vth"] == pytest.approx(0.42, abs=1e-5)
+        assert entry["n"] == pytest.approx(1.3, rel=1e-4)
+        assert entry["ispec"] == pytest.approx(300e-9, rel=1e-4)
+        assert entry["rms"] < 1e-4
+
+
+def test_fit_recovers_eq3_parameters(exact_fits):
+    _, fits = exact_fits
+    for entry in fits:
+        assert entry["gamma"] == pytest.approx(0.2, rel=1e-3)
+        assert entry["phi2f"] == pytest.approx(0.8, rel=1e-3)
+        assert entry["body_miss"] < 1e-5
+
+
+def test_linear_threshold_and_its_dibl(exact_fits):
+    _, fits = exact_fits
+    for entry in fits:
+        assert entry["vth_linear"] - entry["vth"] == pytest.approx(0.02, abs=1e-4)
+        # the linear threshold is higher, so barrier lowering reads positive
+        assert entry["dibl"] == pytest.approx(0.02 / 1.15, rel=1e-2)
+
+
+def test_knee_of_ideal_weak_inversion_by_hand(exact_fits):
+    # 1 - exp(-VDS/UT) reaches 98 % at UT ln 50 = 101.18 mV at 27 C, 4 kT/q = 103.46 mV
+    _, fits = exact_fits
+    tt = [entry for entry in fits if entry["corner"] == "tt"]
+    for entry in tt:
+        assert entry["knee"] == pytest.approx(0.10118, abs=1e-3)
+        assert entry["floor"] == pytest.approx(0.10346, abs=1e-4)
+
+
+def test_knee_ignores_the_tail_slope():
+    drain = synthetic.DRAIN
+    for slope in (0.0, 2.0):
+        ids = 1e-9 * (1 - np.exp(-drain / UT_27)) * np.exp(slope * drain)
+        assert ekv.knee(drain, ids, UT_27) == pytest.approx(UT_27 * math.log(50), abs=1e-3)
+
+
+def test_knee_of_a_curve_that_never_saturates_fails():
+    drain = synthetic.DRAIN
+    with pytest.raises(ekv.FitError, match="does not saturate"):
+        ekv.knee(drain, 1e-9 * (1 - np.exp(-drain / 0.2)), UT_27)
+
+
+def test_exact_curves_pass_the_check(exact_fits, tmp_path):
+    runs, fits = exact_fits
+    folder = tmp_path / "sweeps"
+    synthetic.write_all(folder, runs)
+    results = fit.check(runs, fits, folder)
+    # Eq. 1's own gm/ID, (1 - exp(-sqrt(IC))) / (n UT sqrt(IC)), lies above Eq. 2 by up to 10.86 % near IC = 8.3
+    _, worst = fit.worst(results)
+    assert worst.worst == pytest.approx(0.1086, abs=0.001)
+    assert worst.ic == pytest.approx(8.3, abs=0.3)
+    assert not fit.failures(results)
+
+
+# The check on curves whose gm/ID is a set multiple of Eq. 2
+
+@pytest.mark.parametrize("error, status", [(0.149, 0), (0.151, 1)])
+def test_check_bar_is_15_percent(tmp_path, capsys, error, status):
+    runs = synthetic.plan(LIMITS, SIZES)
+    target = runs[3].tag
+    synthetic.write_all(tmp_path, runs, scales={target: synthetic.scale_for(error)})
+    assert check_command(tmp_path) == status
+    out, err = capsys.readouterr()
+    assert f"worst: {100 * error:.2f} %" in out
+    assert target in out.splitlines()[-2 if status == 0 else -1]
+    assert ("gm/ID error above 15 % at 1 of 10 fits" in err) == bool(status)
+
+
+def test_check_reads_errors_above_eq2_too(tmp_path):
+    runs = synthetic.plan(LIMITS, SIZES, ["tt"])
+    # simulated gm/ID above Eq. 2: (scale - 1) / scale = 0.151
+    synthetic.write_all(tmp_path, runs, scales={runs[0].tag: 1 / (1 - 0.151)})
+    results = fit.check(runs, json.loads((tmp_path / "ekv.json").read_text())["fits"], tmp_path)
+    # the central difference reads gm/ID high by (gm/ID * 2 mV)^2 / 6, 0.05 % at IC = 0.1
+    assert fit.worst(results)[1].worst == pytest.approx(0.151, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(0.05, 0.14), (0.14, 0.05)])
+def test_worst_is_the_same_in_both_orders(tmp_path, order):
+    runs = synthetic.plan(LIMITS, SIZES)[:2]
+    scales = {run.tag: synthetic.scale_for(error) for run, error in zip(runs, order)}
+    synthetic.write_all(tmp_path, runs, scales=scales)
+    results = fit.check(runs, json.loads((tmp_path / "ekv.json").read_text())["fits"], tmp_path)
+    run, result = fit.worst(results)
+    assert result.worst == pytest.approx(0.14, abs=2e-4)
+    assert run == runs[order.index(0.14)]
+
+
+@pytest.mark.parametrize("order", [(0.151, 0.20), (0.20, 0.151)])
+def test_every_fit_above_the_bar_is_listed(tmp_path, order):
+    runs = synthetic.plan(LIMITS, SIZES)[:3]
+    scales = {run.tag: synthetic.scale_for(error) for run, error in zip(runs, order)}
+    synthetic.write_all(tmp_path, runs, scales=scales)
+    results = fit.check(runs, json.loads((tmp_path / "ekv.json").read_text())["fits"], tmp_path)
+    assert [run for run, _ in fit.failures(results)] == runs[:2]
+    assert fit.worst(results)[0] == runs[order.index(0.20)]
+
+
+# Inputs that must fail
+
+@pytest.fixture()
+def good_folder(tmp_path):
+    return synthetic.write_all(tmp_path, synthetic.plan(LIMITS, SIZES))
+
+
+def first_sweep(folder):
+    return folder / f"{synthetic.plan(LIMITS, SIZES)[0].tag}.csv"
+
+
+def test_missing_sweep_fails(good_folder, capsys):
+    first_sweep(good_folder).unlink()
+    assert check_command(good_folder) == 1
+    assert "sweep missing" in capsys.readouterr().err
+
+
+def test_empty_sweep_fails(good_folder, capsys):
+    first_sweep(good_folder).write_text("")
+    assert check_command(good_folder) == 1
+    assert "sweep empty" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda lines: lines[:2] + [lines[2].replace(",", ";")] + lines[3:], "not a row of the sweep"),
+    (lambda lines: lines[:5] + ["saturation,0.1,1.2,0,abc"] + lines[5:], "not a number"),
+    (lambda lines: lines[:5] + ["saturation,0.1,1.2,0,nan"] + lines[5:], "not finite"),
+    (lambda lines: [line for line in lines if not line.startswith("linear")], "no linear sweep"),
+    (lambda lines: [line for line in lines if not line.startswith("output,0.5")], None),
+    (lambda lines: lines[:-250], "fewer than"),
+    (lambda lines: [lines[0].replace("corner=tt", "corner=ss_cold")] + lines[1:], "is not that of"),
+    (lambda lines: [lines[0]] + ["sweep,vgs,vds,ids"] + lines[2:], "expected the columns"),
+])
+def test_garbled_sweep_fails(good_folder, capsys, damage, message):
+    path = first_sweep(good_folder)
+    path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
+    if message is None:
+        # dropping one whole output curve leaves a shorter but still valid sweep
+        assert check_command(good_folder) == 0
+        return
+    assert check_command(good_folder) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_fit_file_without_an_entry_fails(good_folder, capsys):
+    document = json.loads((good_folder / "ekv.json").read_text())
+    document["fits"] = document["fits"][1:]
+    (good_folder / "ekv.json").write_text(json.dumps(document))
+    assert check_command(good_folder) == 1
+    assert "has no entry" in capsys.readouterr().err
+
+
+def test_garbled_fit_file_fails(good_folder, capsys):
+    (good_folder / "ekv.json").write_text("{not json")
+    assert check_command(good_folder) == 1
+    assert "not a fit file" in capsys.readouterr().err
+
+
+def test_missing_fit_file_fails(good_folder, capsys):
+    (good_folder / "ekv.json").unlink()
+    assert check_command(good_folder) == 1
+    assert "no fit" in capsys.readouterr().err
+
+
+def test_unknown_corner_fails(good_folder, capsys):
+    assert check_command(good_folder, "--corner", "nocorner") == 1
+    assert "unknown corner nocorner" in capsys.readouterr().err
+
+
+def test_one_known_corner_checks_only_that_corner(good_folder, capsys):
+    assert check_command(good_folder, "--corner", "ss_cold") == 0
+    assert "passed at all 5 fits" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("limits, message", [
+    ("fit_limits_nokit.toml", "kit 'nokit' is not ihp-sg13g2"),
+    ("fit_limits_bad_process.toml", "process 'xs'"),
+])
+def test_wrong_limits_fail(tmp_path, capsys, limits, message):
+    status = cli.main(["sweep", "--limits", str(CASES / limits), "--sizes", str(SIZES),
+                       "--sweeps", str(tmp_path)])
+    assert status == 1
+    assert message in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+def test_the_plan_holds_every_geometry_and_a_reference():
+    runs = synthetic.plan(LIMITS, SIZES)
+    geometries = sorted({(run.model, run.w, run.l) for run in runs})
+    assert geometries == [("sg13_lv_nmos", 0.2, 0.13), ("sg13_lv_nmos", 0.3, 0.13), ("sg13_lv_nmos", 1.0, 1.0),
+                          ("sg13_lv_pmos", 0.15, 0.13), ("sg13_lv_pmos", 1.0, 1.0)]
+    assert len(runs) == 10
