@@ -54,7 +54,7 @@ Plan review
      - If n and I_spec are refitted on gm/ID, Eq. 2 without its square root still fits within 4 % to 15 %, so gmid_sqrt_dropped goes uncaught. Fitted on the current, the correct Eq. 2 reaches 12.6 % to 13.6 % near IC = 10.
      - medium
      - Fit VTH, n and I_spec on the current with Eq. 1 only, evaluate Eq. 2 with them for the check, and choose the fit range and weighting with care.
-     - not covered yet (the EKV fit is not built)
+     - ``sherd fit`` fits Eq. 1 on the log of the current over IC 0.01 to 30 and never on gm/ID. ``sherd fit --check`` reads 13.11 % at worst over 45 fits in ``make test``, and the gmid_sqrt_dropped fault is caught by it in the sign-off's faults check (69.97 %). The windows tried are in the datasheet.
    * - DR-9
      - Eq. 28 (about 207 mV) was used as a floor for the data-retention voltage, but a latch still has 14 mV of hold SNM at 0.1 V at tt.
      - medium
@@ -85,3 +85,53 @@ These cases came from a second reading of the plan and the specification, withou
      - high
      - The port table requires ADDR, DIN and WE to hold until every word line is low, with the time measured at the slowest corner, and the sequencer changes them only after that time. The bench also writes in a non-ascending order.
      - ``tests/cases/r2_2_word_line_glitch.sp`` on the schematic bitcell (2026-12-23): with BL at 0 and BLB at 1.2 V, a word-line pulse of 20 ps between 20 ps edges flips the cell at tt, ff_hot, ff_cold and fs_hot, and 40 ps does at ss_cold and sf_cold. The macro and sequencer are not built, so the case is not covered yet. The rule is in the macro's description (``doc/sram8x8.md``) and the case stands under ``sequencer:icarus`` and ``sherd:spec:pattern_errors`` in ``signoff/pending``.
+
+Review of the EKV device fit
+----------------------------
+
+The device fit was built with three departures from the plan: the sweeps are made for each width as well as each length, the fitted current is PSP's channel current ``ids``, and the fit window is IC 0.01 to 30. One reviewer who had no part in the work was given the requirements of the fit and a description of the change, and worked the cases below on the built sweeps and on decks of its own (2026-12-23). It found the planted fault caught, the 13.11 % worst case reproduced, every fit settled within six rounds, IC 0.01 to 30 inside the swept gate range at every corner and body level, and missing, empty and garbled sweeps failing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - EKV-1
+     - The current model has no barrier-lowering term, so at small VDS it uses the VTH fitted at 1.2 V. On the 50 mV sweep the model reads 3.79 times the simulated current for the 0.3/0.13 pull-down at tt. With the fitted VTH at 50 mV it stays within 0.85 to 1.26.
+     - high
+     - The cell model of the sizing uses the VTH at 50 mV and the barrier-lowering figure that the fit already writes to ``ekv.json``.
+     - open, to the cell sizing (``sizing:cell_ratios`` in ``signoff/pending``)
+   * - EKV-2
+     - The leakage bias (VGS = 0, VDS = 0.5 V) lies 4 to 9 decades below the fit window. There the model reads 0.12 (pull-up at ss_cold) to 1.46 (long NMOS at ff_hot) times the simulated current, and 0.57 for the pull-up at tt.
+     - high
+     - The sizing takes the off current from a fit or a sweep at the leakage bias, not from Eq. 1 far outside its window.
+     - open, to the cell sizing (``sizing:cell_ratios``)
+   * - EKV-3
+     - Eq. 3 was fitted to thresholds whose n and I_spec were free at each body level, while the model pairs it with the n and I_spec of VBS = 0. At VBS = -0.6 V the model read 1.65 times the simulated current for the 0.3/0.13 NMOS at ff_hot (IC 0.01). The clamp sits at VBS = -0.5 V.
+     - medium
+     - The threshold at each body level is fitted with n and I_spec held. The worst model-to-simulation ratio at VBS = -0.6 V over IC 0.01 to 30 is now 1.18.
+     - ``sherd fit``, and the current error of the check at every body level (10.98 % at worst over IC 0.1 to 10 in ``make test``)
+   * - EKV-4
+     - The check read only n and I_spec. With every VTH set to 0 it still passed. A planted UT held at its 27 C value left the gm/ID errors at 12.2 % and 12.3 % while n became 0.918 at ss_cold and 1.688 at ff_hot.
+     - medium
+     - The check also judges Eq. 1 with VTH from Eq. 3 at every body level against the simulated current, with the same 15 % bar, and fails on n outside 1 to 2. kT/q is tested by hand at -40 C, 27 C and 125 C.
+     - ``tests/test_fit.py`` (current bar just past and inside, Eq. 3 with the wrong sign, n of 0.918 and 2.05, kT/q by hand). A probe with UT held at its 27 C value (2026-12-23, not kept) stops the fit at 16 of 45 fits, with n down to 0.825.
+   * - EKV-5
+     - The fit is made only at the swept widths, and I_spec differs by 1.30 at tt between W = 0.2 um and 0.3 um, so the sizing has no rule for a width it has not swept. The header and clamp have no sweep yet.
+     - medium
+     - The sizing sweeps every width it may choose, or a set of widths with a fit of I_spec and VTH against W. The header and clamp are swept once their sizes enter ``design/sizes.toml``.
+     - open, to the cell sizing and the power switches (``sizing:cell_ratios``)
+   * - EKV-6
+     - The knee was taken from the slope of the output curve, which the short NMOS's barrier lowering keeps high, so it read 161 mV at tt where a fit with a barrier-lowering term gives 98 mV.
+     - low
+     - ln ID is fitted with ln(1 - exp(-VDS/(m UT))) plus a cubic in VDS, and the knee is m UT ln 50. It now lies within 0.85 to 1.08 of 4 kT/q at every fit.
+     - ``tests/test_fit.py`` (ideal weak inversion with linear and quadratic barrier lowering, a slower exponent by hand, curves that are not weak inversion)
+   * - EKV-7
+     - ``ids`` leaves out gate and junction current. At ss_cold and the leakage bias the terminal current is 5.4 times ``ids`` for the NMOS and 35 times for the PMOS, though both are tiny there. At tt the two agree within 2 %.
+     - low
+     - ``ids`` stays the current of the fit. The leakage of the sizing comes from the terminal currents, as the leakage bench measures it.
+     - open, to the cell sizing (``sizing:cell_ratios``)

@@ -51,11 +51,15 @@ def main(argv=None):
         else:
             results = fit.check(plan(args), fit.load(f"{args.out}/ekv.json"), args.sweeps)
             print(fit.report(results))
-            missed = fit.failures(results)
-            if missed:
-                print(f"sherd: {fit.FAIL_TEXT} at {len(missed)} of {len(results)} fits", file=sys.stderr)
-                return 1
-            print(f"gm/ID check passed at all {len(results)} fits")
+            status = 0
+            for figure, text in (("gmid", fit.FAIL_TEXT), ("current", fit.CURRENT_FAIL_TEXT)):
+                missed = fit.failures(results, figure)
+                if missed:
+                    print(f"sherd: {text} at {len(missed)} of {len(results)} fits", file=sys.stderr)
+                    status = 1
+            if status:
+                return status
+            print(f"fit check passed at all {len(results)} fits")
     except (sizes.SizesError, corners.CornerError, spice.SpiceError, sweep.SweepError, ekv.FitError,
             fit.CheckError) as error:
         print(f"sherd: {error}", file=sys.stderr)

@@ -13,19 +13,22 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 # Inversion coefficients that the current fit uses. A window from 0.1 to 10 puts the worst gm/ID
-# error of the short NMOS at 16.5 % at tt; reaching down to 0.01 and up to 30 gives 13 %.
+# error of the short NMOS at 16.6 %; reaching down to 0.01 and up to 30 gives 13.1 %.
 FIT_WINDOW = (0.01, 30.0)
-# Inversion coefficients that the gm/ID check judges
+# Inversion coefficients that the check judges, and its bar for gm/ID and for the current
 CHECK_WINDOW = (0.1, 10.0)
 CHECK_BAR = 0.15
+# Slope factors outside this range are no bulk MOS device, and point to a wrong UT or a failed fit.
+N_RANGE = (1.0, 2.0)
 # The fit window is chosen from the fitted I_spec, so it is settled by repeating the fit.
 FIT_ROUNDS = 10
 MIN_FIT_POINTS = 20
 MIN_CHECK_POINTS = 10
 # The knee is where the weak-inversion current reaches this fraction of its saturated value.
 KNEE_FRACTION = 0.98
-# Drain voltages over which the weak-inversion current is taken as saturated (its slope is the DIBL's)
-OUTPUT_TAIL = (0.3, 0.6)
+# Output curves whose log the knee model misses by more than this (RMS) are not weak inversion.
+KNEE_MISS = 0.02
+KNEE_M_RANGE = (0.3, 3.0)
 # Inversion coefficient sought for the weak-inversion output curve
 WEAK_IC = 0.01
 
@@ -105,6 +108,8 @@ def fit_current(vgs, vds, ids, ratio, ut, window=FIT_WINDOW):
     else:
         raise FitError(f"the fit window did not settle in {FIT_ROUNDS} rounds")
 
+    if not N_RANGE[0] <= params[1] <= N_RANGE[1]:
+        raise FitError(f"the fitted n = {params[1]:.3f} lies outside {N_RANGE[0]:g} to {N_RANGE[1]:g}")
     error = current(vgs[chosen], vds, params[0], params[1], np.exp(params[2]), ratio, ut) / ids[chosen] - 1
     return Eq1(float(params[0]), float(params[1]), float(np.exp(params[2])),
                float(np.sqrt(np.mean(error ** 2))), int(chosen.sum()))
@@ -149,57 +154,78 @@ def fit_threshold(vgs, vds, ids, n, ispec, ratio, ut, window=FIT_WINDOW):
     return float(result.x[0])
 
 
-def knee(vds, ids, ut, tail=OUTPUT_TAIL, fraction=KNEE_FRACTION):
-    """The drain voltage above which the weak-inversion current counts as saturated.
+def knee(vds, ids, ut, fraction=KNEE_FRACTION):
+    """The drain voltage at which the weak-inversion current reaches `fraction` of its saturated value.
 
-    In weak inversion ID goes as 1 - exp(-VDS/UT), which reaches `fraction` of its end value where
-    its relative slope d ln ID / dVDS has fallen to (1 - fraction) / fraction / UT. The knee is
-    where the slope falls that far above the slope of the saturated tail. We take the slope rather
-    than a line through the tail, because the short devices' weak-inversion current still curves
-    upwards with VDS (barrier lowering) and the line would then move the knee to about 270 mV.
+    ln ID is fitted with ln(1 - exp(-VDS/(m UT))) plus a cubic in VDS for barrier lowering, and the
+    knee is m UT ln(1/(1 - fraction)), which is UT ln 50 for ideal weak inversion. The cubic keeps
+    the short devices' upward-curving current from moving the knee.
     """
     vds, ids = np.asarray(vds, dtype=float), np.asarray(ids, dtype=float)
-    keep = ids > 0
+    keep = (vds > 0) & (ids > 0)
     vds, ids = vds[keep], ids[keep]
-    if len(vds) < 10 or np.any(np.diff(vds) <= 0):
-        raise FitError("the output curve needs ten or more points with current, in rising VDS")
-    slope = np.gradient(np.log(ids), vds)
-    tail_points = (vds >= tail[0]) & (vds <= tail[1])
-    if tail_points.sum() < 10:
-        raise FitError(f"the output curve has no saturated tail from {tail[0]:g} V to {tail[1]:g} V")
-    excess = slope - np.median(slope[tail_points])
-    bound = (1 - fraction) / fraction / ut
-    # VDS rises, so the points below the tail are a prefix and keep their indices
-    above = np.flatnonzero(excess[vds < tail[0]] > bound)
-    if len(above) == 0:
-        raise FitError("the output curve is saturated from its first point, so it has no knee")
-    last = above[-1]
-    if last + 1 >= len(vds) or vds[last + 1] >= tail[0]:
-        raise FitError(f"the output curve does not saturate below {tail[0]:g} V")
-    # between the last point above the bound and the next one
-    x0, x1, y0, y1 = vds[last], vds[last + 1], excess[last], excess[last + 1]
-    return float(x0 + (bound - y0) * (x1 - x0) / (y1 - y0))
+    if len(vds) < 20 or np.any(np.diff(vds) <= 0):
+        raise FitError("the output curve needs twenty or more points with current, in rising VDS")
+
+    def residual(p):
+        return (p[1] + np.log(-np.expm1(-vds / (p[0] * ut))) + p[2] * vds + p[3] * vds ** 2 + p[4] * vds ** 3
+                - np.log(ids))
+
+    low, high = KNEE_M_RANGE
+    result = least_squares(residual, [1.0, np.log(ids[-1]), 0.0, 0.0, 0.0],
+                           bounds=([low * 0.5] + [-np.inf] * 4, [high * 2] + [np.inf] * 4),
+                           xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    m = result.x[0]
+    miss = float(np.sqrt(np.mean(result.fun ** 2)))
+    if miss > KNEE_MISS or not low <= m <= high:
+        raise FitError(f"the output curve does not saturate as weak inversion does "
+                       f"(m = {m:.3g}, log miss {miss:.3g})")
+    return float(m * ut * np.log(1 / (1 - fraction)))
 
 
 @dataclass(frozen=True)
-class Check:
+class Error:
+    # largest relative error over the IC window, the IC where it lies, and the points judged
     worst: float
     ic: float
     points: int
 
 
-def gmid_error(vgs, ids, n, ispec, ratio, ut, window=CHECK_WINDOW):
-    """The largest relative error of Eq. 2 against dID/dVGS / ID, over the points in the IC window."""
-    vgs, ids = np.asarray(vgs, dtype=float), np.asarray(ids, dtype=float)
+def _window(vgs, ids, n, ispec, ratio, ut, window):
+    """The simulated IC, and the points inside the window that have a two-sided derivative."""
     if len(vgs) < 3 or np.any(np.diff(vgs) <= 0):
         raise FitError("the transfer curve needs three or more points in rising VGS")
-    simulated = np.gradient(ids, vgs) / ids
+    if not all(np.isfinite(value) and value > 0 for value in (n, ispec, ratio, ut)):
+        raise FitError(f"n = {n}, I_spec = {ispec}, W/L = {ratio} and UT = {ut} must be positive numbers")
+    if not N_RANGE[0] <= n <= N_RANGE[1]:
+        raise FitError(f"n = {n:.3f} lies outside {N_RANGE[0]:g} to {N_RANGE[1]:g}")
     ic = ids / (ispec * ratio)
     keep = (ic >= window[0]) & (ic <= window[1]) & (ids > 0)
-    # the end points have one-sided derivatives
     keep[[0, -1]] = False
     if keep.sum() < MIN_CHECK_POINTS:
         raise FitError(f"only {keep.sum()} points lie between IC = {window[0]:g} and {window[1]:g}")
-    error = np.abs(gmid(ic[keep], n, ut) - simulated[keep]) / np.abs(simulated[keep])
+    return ic, keep
+
+
+def _largest(error, ic, keep):
+    if not np.all(np.isfinite(error)):
+        raise FitError("the error is not finite at every point")
     worst = int(np.argmax(error))
-    return Check(float(error[worst]), float(ic[keep][worst]), int(keep.sum()))
+    return Error(float(error[worst]), float(ic[keep][worst]), int(keep.sum()))
+
+
+def gmid_error(vgs, ids, n, ispec, ratio, ut, window=CHECK_WINDOW):
+    """Eq. 2 against the simulated dID/dVGS / ID, over the points in the IC window."""
+    vgs, ids = np.asarray(vgs, dtype=float), np.asarray(ids, dtype=float)
+    ic, keep = _window(vgs, ids, n, ispec, ratio, ut, window)
+    simulated = np.gradient(ids, vgs)[keep] / ids[keep]
+    return _largest(np.abs(gmid(ic[keep], n, ut) - simulated) / np.abs(simulated), ic, keep)
+
+
+def current_error(vgs, ids, vds, vth, n, ispec, ratio, ut, window=CHECK_WINDOW):
+    """Eq. 1 against the simulated ID, over the points in the IC window."""
+    vgs, ids = np.asarray(vgs, dtype=float), np.asarray(ids, dtype=float)
+    if not np.isfinite(vth):
+        raise FitError(f"VTH = {vth} is not a number")
+    ic, keep = _window(vgs, ids, n, ispec, ratio, ut, window)
+    return _largest(np.abs(current(vgs[keep], vds, vth, n, ispec, ratio, ut) / ids[keep] - 1), ic, keep)

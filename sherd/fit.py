@@ -1,6 +1,7 @@
 """`sherd fit`: the EKV parameters of every swept device and corner, and the gm/ID check."""
 
 import json
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,7 @@ from . import ekv, sizes, sweep
 
 FIT = sizes.ROOT / "build" / "fit"
 FAIL_TEXT = "gm/ID error above 15 %"
+CURRENT_FAIL_TEXT = "Eq. 1 current error above 15 %"
 
 
 class CheckError(Exception):
@@ -21,12 +23,13 @@ def fit_one(data):
     ut = ekv.thermal_voltage(run.corner.temp)
     vdd = run.corner.vdd
 
-    # Eq. 1 at every body level; the one at VBS = 0 is the device's fit
-    levels = {}
-    for vbs, (vgs, ids) in data.saturation.items():
-        levels[vbs] = ekv.fit_current(vgs, vdd, ids, run.ratio, ut)
-    main = levels[0.0]
-    body = ekv.fit_body(list(levels), [fit.vth for fit in levels.values()])
+    vgs, ids = data.saturation[0.0]
+    main = ekv.fit_current(vgs, vdd, ids, run.ratio, ut)
+
+    # Eq. 3 through the VTH of each body level, with n and I_spec held, as the model uses them
+    levels = {vbs: main.vth if vbs == 0 else ekv.fit_threshold(vgs, vdd, ids, main.n, main.ispec, run.ratio, ut)
+              for vbs, (vgs, ids) in data.saturation.items()}
+    body = ekv.fit_body(list(levels), list(levels.values()))
 
     vgs, ids = data.linear
     vth_linear = ekv.fit_threshold(vgs, sweep.VDS_SMALL, ids, main.n, main.ispec, run.ratio, ut)
@@ -47,7 +50,7 @@ def fit_one(data):
         "process": run.corner.process, "temp": run.corner.temp, "vdd": vdd, "ut": ut,
         "vth": main.vth, "n": main.n, "ispec": main.ispec, "rms": main.rms, "points": main.points,
         "gamma": body.gamma, "phi2f": body.phi2f, "body_vbs": body.vbs, "body_vth": body.vth,
-        "body_miss": body.miss, "body_n": [levels[vbs].n for vbs in body.vbs],
+        "body_miss": body.miss,
         "vth_linear": vth_linear, "dibl": (vth_linear - main.vth) / (vdd - sweep.VDS_SMALL),
         "knee_vgs": gate, "knee_ic": weak_ic, "knee": knee, "floor": 4 * ut,
     }
@@ -93,8 +96,17 @@ def load(path):
     return fits
 
 
+@dataclass(frozen=True)
+class Check:
+    # Eq. 2 at VBS = 0
+    gmid: ekv.Error
+    # Eq. 1 with VTH from Eq. 3, the worst body level, and that level
+    current: ekv.Error
+    vbs: float
+
+
 def check(runs, fits, sweeps=sweep.SWEEPS):
-    """The worst gm/ID error of each run, in the order of `runs`: a list of (run, Check)."""
+    """The gm/ID and current errors of each run, in the order of `runs`: a list of (run, Check)."""
     by_key = {key(fit): fit for fit in fits}
     results = []
     for run in runs:
@@ -102,34 +114,45 @@ def check(runs, fits, sweeps=sweep.SWEEPS):
         if fit is None:
             raise CheckError(f"the fit has no entry for {run.tag}; run `sherd fit` again")
         data = sweep.read(Path(sweeps) / f"{run.tag}.csv", run)
-        vgs, ids = data.saturation[0.0]
+        ut = ekv.thermal_voltage(run.corner.temp)
         try:
-            results.append((run, ekv.gmid_error(vgs, ids, float(fit["n"]), float(fit["ispec"]), run.ratio,
-                                                ekv.thermal_voltage(run.corner.temp))))
+            n, ispec = float(fit["n"]), float(fit["ispec"])
+            vgs, ids = data.saturation[0.0]
+            gmid = ekv.gmid_error(vgs, ids, n, ispec, run.ratio, ut)
+            currents = []
+            for vbs, (vgs, ids) in data.saturation.items():
+                vth = float(ekv.threshold(vbs, float(fit["vth"]), float(fit["gamma"]), float(fit["phi2f"])))
+                currents.append((ekv.current_error(vgs, ids, run.corner.vdd, vth, n, ispec, run.ratio, ut), vbs))
         except (ekv.FitError, KeyError, TypeError, ValueError) as error:
             raise CheckError(f"{run.tag}: {error}") from None
+        current, vbs = max(currents, key=lambda item: item[0].worst)
+        results.append((run, Check(gmid, current, vbs)))
     return results
 
 
-def worst(results):
-    return max(results, key=lambda item: item[1].worst)
+def worst(results, figure="gmid"):
+    return max(results, key=lambda item: getattr(item[1], figure).worst)
 
 
 def report(results):
     low, high = ekv.CHECK_WINDOW
-    lines = [f"gm/ID of Eq. 2 against the sweeps, IC {low:g} to {high:g}, bar {ekv.CHECK_BAR:.0%}",
-             f"{'device':14} {'w':>5} {'l':>5}  {'corner':8} {'worst':>8} {'at IC':>6}"]
+    lines = [f"Eq. 2 (gm/ID at VBS = 0) and Eq. 1 (ID at every VBS) against the sweeps, "
+             f"IC {low:g} to {high:g}, bar {ekv.CHECK_BAR:.0%}",
+             f"{'device':14} {'w':>5} {'l':>5}  {'corner':8} {'gm/ID':>8} {'at IC':>6} {'ID':>8} {'at VBS':>6}"]
     for run, result in results:
-        mark = "  above the bar" if result.worst > ekv.CHECK_BAR else ""
+        mark = "  above the bar" if max(result.gmid.worst, result.current.worst) > ekv.CHECK_BAR else ""
         lines.append(f"{run.model:14} {run.w:5.2f} {run.l:5.2f}  {run.corner.name:8} "
-                     f"{100 * result.worst:6.2f} % {result.ic:6.2f}{mark}")
+                     f"{100 * result.gmid.worst:6.2f} % {result.gmid.ic:6.2f} "
+                     f"{100 * result.current.worst:6.2f} % {result.vbs:6.1f}{mark}")
     run, result = worst(results)
-    lines.append(f"worst: {100 * result.worst:.2f} % at IC {result.ic:.2f}, {run.tag}")
+    lines.append(f"worst gm/ID: {100 * result.gmid.worst:.2f} % at IC {result.gmid.ic:.2f}, {run.tag}")
+    run, result = worst(results, "current")
+    lines.append(f"worst ID: {100 * result.current.worst:.2f} % at VBS {result.vbs:g}, {run.tag}")
     return "\n".join(lines)
 
 
-def failures(results):
-    return [(run, result) for run, result in results if result.worst > ekv.CHECK_BAR]
+def failures(results, figure="gmid"):
+    return [(run, result) for run, result in results if getattr(result, figure).worst > ekv.CHECK_BAR]
 
 
 def table(fits):

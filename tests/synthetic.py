@@ -78,7 +78,8 @@ def write_all(folder, runs, scales=None, **device):
         scale = (scales or {}).get(run.tag)
         sweep.write(folder / f"{run.tag}.csv", run, rows(run, scale=scale, **values))
         fits.append({"model": run.model, "w": run.w, "l": run.l, "corner": run.corner.name,
-                     "n": values["n"], "ispec": values["ispec"]})
+                     "vth": values["vth"], "n": values["n"], "ispec": values["ispec"],
+                     "gamma": values["gamma"], "phi2f": values["phi2f"]})
     (folder / "ekv.json").write_text(json.dumps({"kit": "ihp-sg13g2", "fits": fits}))
     return folder
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 import synthetic
 from sherd import cli, corners, ekv, fit, sweep
@@ -30,6 +31,13 @@ def test_eq2_at_one_point_by_hand():
     assert ekv.gmid(2.0, 1.3, UT_27) == pytest.approx(14.870, abs=0.002)
     # weak inversion tends to 1 / (n UT)
     assert ekv.gmid(1e-9, 1.3, UT_27) == pytest.approx(1 / (1.3 * UT_27), rel=1e-6)
+
+
+def test_thermal_voltage_at_the_corner_temperatures_by_hand():
+    # k T / q at 233.15 K, 300.15 K and 398.15 K
+    assert ekv.thermal_voltage(-40) == pytest.approx(0.020092, abs=1e-6)
+    assert ekv.thermal_voltage(27) == pytest.approx(0.025865, abs=1e-6)
+    assert ekv.thermal_voltage(125) == pytest.approx(0.034310, abs=1e-6)
 
 
 def test_eq1_at_threshold_is_ln2_squared():
@@ -89,17 +97,27 @@ def test_knee_of_ideal_weak_inversion_by_hand(exact_fits):
         assert entry["floor"] == pytest.approx(0.10346, abs=1e-4)
 
 
-def test_knee_ignores_the_tail_slope():
+@pytest.mark.parametrize("linear, square", [(0.0, 0.0), (2.0, 0.0), (1.5, -1.0)])
+def test_knee_ignores_barrier_lowering(linear, square):
     drain = synthetic.DRAIN
-    for slope in (0.0, 2.0):
-        ids = 1e-9 * (1 - np.exp(-drain / UT_27)) * np.exp(slope * drain)
-        assert ekv.knee(drain, ids, UT_27) == pytest.approx(UT_27 * math.log(50), abs=1e-3)
+    ids = 1e-9 * (1 - np.exp(-drain / UT_27)) * np.exp(linear * drain + square * drain ** 2)
+    assert ekv.knee(drain, ids, UT_27) == pytest.approx(UT_27 * math.log(50), abs=1e-3)
 
 
-def test_knee_of_a_curve_that_never_saturates_fails():
+def test_knee_of_a_slower_exponent_by_hand():
+    # 1 - exp(-VDS / (1.2 UT)) reaches 98 % at 1.2 UT ln 50 = 121.42 mV
     drain = synthetic.DRAIN
-    with pytest.raises(ekv.FitError, match="does not saturate"):
-        ekv.knee(drain, 1e-9 * (1 - np.exp(-drain / 0.2)), UT_27)
+    ids = 1e-9 * (1 - np.exp(-drain / (1.2 * UT_27)))
+    assert ekv.knee(drain, ids, UT_27) == pytest.approx(0.12142, abs=1e-3)
+
+
+@pytest.mark.parametrize("ids", [
+    1e-9 * (1 - np.exp(-synthetic.DRAIN / 0.2)),
+    1e-9 * (1 + np.sin(40 * synthetic.DRAIN)) + 1e-12,
+], ids=["never saturates", "not weak inversion"])
+def test_knee_of_a_curve_that_is_not_weak_inversion_fails(ids):
+    with pytest.raises(ekv.FitError, match="does not saturate as weak inversion does"):
+        ekv.knee(synthetic.DRAIN, ids, UT_27)
 
 
 def test_exact_curves_pass_the_check(exact_fits, tmp_path):
@@ -108,24 +126,34 @@ def test_exact_curves_pass_the_check(exact_fits, tmp_path):
     synthetic.write_all(folder, runs)
     results = fit.check(runs, fits, folder)
     # Eq. 1's own gm/ID, (1 - exp(-sqrt(IC))) / (n UT sqrt(IC)), lies above Eq. 2 by up to 10.86 % near IC = 8.3
-    _, worst = fit.worst(results)
+    worst = fit.worst(results)[1].gmid
     assert worst.worst == pytest.approx(0.1086, abs=0.001)
     assert worst.ic == pytest.approx(8.3, abs=0.3)
+    assert fit.worst(results, "current")[1].current.worst < 1e-6
     assert not fit.failures(results)
 
 
 # The check on curves whose gm/ID is a set multiple of Eq. 2
 
-@pytest.mark.parametrize("error, status", [(0.149, 0), (0.151, 1)])
-def test_check_bar_is_15_percent(tmp_path, capsys, error, status):
+@pytest.mark.parametrize("error, caught", [(0.149, False), (0.151, True)])
+def test_gmid_bar_is_15_percent(tmp_path, capsys, error, caught):
     runs = synthetic.plan(LIMITS, SIZES)
-    target = runs[3].tag
-    synthetic.write_all(tmp_path, runs, scales={target: synthetic.scale_for(error)})
-    assert check_command(tmp_path) == status
+    target = runs[3]
+    synthetic.write_all(tmp_path, runs, scales={target.tag: synthetic.scale_for(error)})
+    results = fit.check(runs, json.loads((tmp_path / "ekv.json").read_text())["fits"], tmp_path)
+    assert [run for run, _ in fit.failures(results)] == ([target] if caught else [])
+
+    # A curve off Eq. 2 is off Eq. 1 too, so the command fails on the current at both levels.
+    assert check_command(tmp_path) == 1
     out, err = capsys.readouterr()
-    assert f"worst: {100 * error:.2f} %" in out
-    assert target in out.splitlines()[-2 if status == 0 else -1]
-    assert ("gm/ID error above 15 % at 1 of 10 fits" in err) == bool(status)
+    assert f"worst gm/ID: {100 * error:.2f} % at IC" in out
+    assert target.tag in [line for line in out.splitlines() if line.startswith("worst gm/ID")][0]
+    assert ("gm/ID error above 15 % at 1 of 10 fits" in err) == caught
+
+
+def test_exact_curves_pass_the_command(good_folder, capsys):
+    assert check_command(good_folder) == 0
+    assert "fit check passed at all 10 fits" in capsys.readouterr().out
 
 
 def test_check_reads_errors_above_eq2_too(tmp_path):
@@ -134,7 +162,67 @@ def test_check_reads_errors_above_eq2_too(tmp_path):
     synthetic.write_all(tmp_path, runs, scales={runs[0].tag: 1 / (1 - 0.151)})
     results = fit.check(runs, json.loads((tmp_path / "ekv.json").read_text())["fits"], tmp_path)
     # the central difference reads gm/ID high by (gm/ID * 2 mV)^2 / 6, 0.05 % at IC = 0.1
-    assert fit.worst(results)[1].worst == pytest.approx(0.151, abs=1e-3)
+    assert fit.worst(results)[1].gmid.worst == pytest.approx(0.151, abs=1e-3)
+
+
+def threshold_shift_for(error, run):
+    """The VTH offset in the fit file at which the worst Eq. 1 current error over the window is `error`."""
+    ut = ekv.thermal_voltage(run.corner.temp)
+    device = synthetic.DEVICE
+    levels = []
+    for vbs in synthetic.BODY:
+        vth = ekv.threshold(vbs, device["vth"], device["gamma"], device["phi2f"])
+        ic = ekv.inversion(synthetic.GATE, vth, device["n"], ut)
+        levels.append((vth, synthetic.GATE[(ic >= 0.1) & (ic <= 10)]))
+
+    def worst(shift):
+        return max(np.max(1 - ekv.inversion(gate, vth + shift, device["n"], ut)
+                          / ekv.inversion(gate, vth, device["n"], ut)) for vth, gate in levels)
+
+    return brentq(lambda shift: worst(shift) - error, 0.0, 0.05)
+
+
+@pytest.mark.parametrize("error, status", [(0.149, 0), (0.151, 1)])
+def test_current_bar_is_15_percent(tmp_path, capsys, error, status):
+    runs = synthetic.plan(LIMITS, SIZES, ["tt"])
+    synthetic.write_all(tmp_path, runs)
+    document = json.loads((tmp_path / "ekv.json").read_text())
+    document["fits"][2]["vth"] += threshold_shift_for(error, runs[2])
+    (tmp_path / "ekv.json").write_text(json.dumps(document))
+    assert check_command(tmp_path, "--corner", "tt") == status
+    out, err = capsys.readouterr()
+    assert f"worst ID: {100 * error:.2f} % at VBS" in out
+    assert runs[2].tag in [line for line in out.splitlines() if line.startswith("worst ID")][0]
+    assert ("Eq. 1 current error above 15 % at 1 of 5 fits" in err) == bool(status)
+    assert "gm/ID error above" not in err
+
+
+def test_eq3_with_the_wrong_sign_fails(tmp_path, capsys):
+    runs = synthetic.plan(LIMITS, SIZES, ["tt"])
+    synthetic.write_all(tmp_path, runs)
+    document = json.loads((tmp_path / "ekv.json").read_text())
+    document["fits"][0]["gamma"] = -document["fits"][0]["gamma"]
+    (tmp_path / "ekv.json").write_text(json.dumps(document))
+    assert check_command(tmp_path, "--corner", "tt") == 1
+    out, err = capsys.readouterr()
+    assert f"at VBS -0.8, {runs[0].tag}" in out
+    assert "Eq. 1 current error above 15 % at 1 of 5 fits" in err
+
+
+def test_worst_body_level_is_found_last_in_the_file_too(tmp_path, capsys):
+    # the body levels are read from -0.8 V up, so a miss at VBS = 0 comes last
+    runs = synthetic.plan(LIMITS, SIZES, ["tt"])
+    synthetic.write_all(tmp_path, runs)
+    path = tmp_path / f"{runs[0].tag}.csv"
+    lines = path.read_text().splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split(",")
+        if fields[0] == "saturation" and float(fields[3]) == 0:
+            fields[4] = f"{float(fields[4]) * 1.25:.8e}"
+            lines[index] = ",".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert check_command(tmp_path, "--corner", "tt") == 1
+    assert f"worst ID: 20.00 % at VBS 0, {runs[0].tag}" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("order", [(0.05, 0.14), (0.14, 0.05)])
@@ -144,7 +232,7 @@ def test_worst_is_the_same_in_both_orders(tmp_path, order):
     synthetic.write_all(tmp_path, runs, scales=scales)
     results = fit.check(runs, json.loads((tmp_path / "ekv.json").read_text())["fits"], tmp_path)
     run, result = fit.worst(results)
-    assert result.worst == pytest.approx(0.14, abs=2e-4)
+    assert result.gmid.worst == pytest.approx(0.14, abs=2e-4)
     assert run == runs[order.index(0.14)]
 
 
@@ -173,6 +261,15 @@ def test_missing_sweep_fails(good_folder, capsys):
     first_sweep(good_folder).unlink()
     assert check_command(good_folder) == 1
     assert "sweep missing" in capsys.readouterr().err
+
+
+def test_fit_of_a_missing_sweep_fails(good_folder, capsys):
+    first_sweep(good_folder).unlink()
+    status = cli.main(["fit", "--no-plots", "--limits", str(LIMITS), "--sizes", str(SIZES),
+                       "--sweeps", str(good_folder), "--out", str(good_folder / "fit")])
+    assert status == 1
+    assert "sweep missing" in capsys.readouterr().err
+    assert not (good_folder / "fit" / "ekv.json").exists()
 
 
 def test_empty_sweep_fails(good_folder, capsys):
@@ -216,6 +313,17 @@ def test_garbled_fit_file_fails(good_folder, capsys):
     assert "not a fit file" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("value, message", [(float("nan"), "must be positive numbers"), (-1.3, "must be positive numbers"),
+                                            ("abc", "could not convert"), (0.918, "lies outside 1 to 2"),
+                                            (2.05, "lies outside 1 to 2")])
+def test_fit_file_with_a_bad_slope_factor_fails(good_folder, capsys, value, message):
+    document = json.loads((good_folder / "ekv.json").read_text())
+    document["fits"][0]["n"] = value
+    (good_folder / "ekv.json").write_text(json.dumps(document))
+    assert check_command(good_folder) == 1
+    assert message in capsys.readouterr().err
+
+
 def test_missing_fit_file_fails(good_folder, capsys):
     (good_folder / "ekv.json").unlink()
     assert check_command(good_folder) == 1
@@ -229,7 +337,7 @@ def test_unknown_corner_fails(good_folder, capsys):
 
 def test_one_known_corner_checks_only_that_corner(good_folder, capsys):
     assert check_command(good_folder, "--corner", "ss_cold") == 0
-    assert "passed at all 5 fits" in capsys.readouterr().out
+    assert "fit check passed at all 5 fits" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("limits, message", [

@@ -64,8 +64,8 @@ def test_sweep_gmid_matches_the_device_gm(swept, tmp_path):
 
 
 def test_eq3_shift_matches_the_device_threshold(swept, tmp_path):
-    # PSP's own VTH and the Eq. 1 threshold are defined apart, so only the shift is compared,
-    # and the fit's n falls with reverse bias too: 37 mV against 43 mV for the NMOS.
+    # PSP's own VTH and the Eq. 1 threshold are defined apart, so only the shift is compared.
+    # At tt the fit gives 46 mV against PSP's 43 mV for the NMOS, and 52 mV against 45 mV for the PMOS.
     run, data = swept
     entry = fit.fit_one(data)
     fitted = ekv.threshold(-0.4, 0.0, entry["gamma"], entry["phi2f"])
@@ -80,9 +80,10 @@ def test_fitted_device_passes_the_check(swept):
     run, data = swept
     entry = fit.fit_one(data)
     vgs, ids = data.saturation[0.0]
-    result = ekv.gmid_error(vgs, ids, entry["n"], entry["ispec"], run.ratio, entry["ut"])
-    assert result.worst < ekv.CHECK_BAR
-    assert entry["floor"] * 0.7 < entry["knee"] < entry["floor"] * 2.5
+    assert ekv.gmid_error(vgs, ids, entry["n"], entry["ispec"], run.ratio, entry["ut"]).worst < ekv.CHECK_BAR
+    assert ekv.current_error(vgs, ids, run.corner.vdd, entry["vth"], entry["n"], entry["ispec"], run.ratio,
+                             entry["ut"]).worst < ekv.CHECK_BAR
+    assert entry["floor"] * 0.8 < entry["knee"] < entry["floor"] * 1.2
 
 
 def test_run_without_a_psp_device_fails(tmp_path):
