@@ -34,16 +34,8 @@ def fit_one(data):
     vgs, ids = data.linear
     vth_linear = ekv.fit_threshold(vgs, sweep.VDS_SMALL, ids, main.n, main.ispec, run.ratio, ut)
 
-    # the output curve nearest IC = 0.01 at the top of its drain sweep
-    def weakness(item):
-        _, (_, current) = item
-        return abs(np.log(current[-1] / (main.ispec * run.ratio) / ekv.WEAK_IC))
-
-    gate, (drain, current) = min(data.output.items(), key=weakness)
-    weak_ic = float(current[-1] / (main.ispec * run.ratio))
-    if not 0.1 * ekv.WEAK_IC <= weak_ic <= 10 * ekv.WEAK_IC:
-        raise ekv.FitError(f"{data.source}: no output curve lies in weak inversion (nearest IC {weak_ic:.3g})")
-    knee = ekv.knee(drain, current, ut)
+    gate, weak_ic = weak_curve(data.output, main.ispec * run.ratio)
+    knee = ekv.knee(*data.output[gate], ut)
 
     return {
         "model": run.model, "w": run.w, "l": run.l, "corner": run.corner.name,
@@ -54,6 +46,21 @@ def fit_one(data):
         "vth_linear": vth_linear, "dibl": (vth_linear - main.vth) / (vdd - sweep.VDS_SMALL),
         "knee_vgs": gate, "knee_ic": weak_ic, "knee": knee, "floor": 4 * ut,
     }
+
+
+def weak_curve(output, unit):
+    """The gate voltage of the output curve nearest IC = 0.01 at the top of its drain sweep, and that IC.
+
+    `output` maps VGS to (VDS, ID), and `unit` is I_spec W/L.
+    """
+    def distance(gate):
+        return abs(np.log(output[gate][1][-1] / unit / ekv.WEAK_IC))
+
+    gate = min(output, key=distance)
+    weak_ic = float(output[gate][1][-1] / unit)
+    if not 0.1 * ekv.WEAK_IC <= weak_ic <= 10 * ekv.WEAK_IC:
+        raise ekv.FitError(f"no output curve lies in weak inversion (nearest IC {weak_ic:.3g})")
+    return gate, weak_ic
 
 
 def fit_all(runs, sweeps=sweep.SWEEPS, out=FIT, plots=True):

@@ -219,7 +219,8 @@ def run_all(runs, out=SWEEPS, jobs=1):
     out.mkdir(parents=True, exist_ok=True)
     for stale in out.glob("*.csv"):
         stale.unlink()
-    shutil.rmtree(out / "run", ignore_errors=True)
+    if (out / "run").exists():
+        shutil.rmtree(out / "run")
 
     def one(run):
         rows = simulate(run, out / "run" / run.tag)

@@ -18,6 +18,13 @@ TT = corners.Corner("tt", "tt", 27.0, 1.2)
 UT_27 = 1.380649e-23 * 300.15 / 1.602176634e-19
 
 
+def check_scaled(folder, runs, errors):
+    """Checks sweeps whose gm/ID lies below Eq. 2 by the given errors, one for each of the first runs."""
+    scales = {run.tag: synthetic.scale_for(error) for run, error in zip(runs, errors)}
+    synthetic.write_all(folder, runs, scales=scales)
+    return fit.check(runs, json.loads((folder / "ekv.json").read_text())["fits"], folder)
+
+
 def check_command(folder, *extra):
     return cli.main(["fit", "--check", "--limits", str(LIMITS), "--sizes", str(SIZES),
                      "--sweeps", str(folder), "--out", str(folder), *extra])
@@ -120,6 +127,20 @@ def test_knee_of_a_curve_that_is_not_weak_inversion_fails(ids):
         ekv.knee(synthetic.DRAIN, ids, UT_27)
 
 
+@pytest.mark.parametrize("gates", [(0.1, 0.3), (0.3, 0.1)])
+def test_weak_curve_is_the_one_nearest_ic_001_in_both_orders(gates):
+    drain = synthetic.DRAIN
+    top = {0.1: 0.012, 0.3: 0.5}
+    output = {gate: (drain, np.full(len(drain), top[gate] * 1e-6)) for gate in gates}
+    assert fit.weak_curve(output, 1e-6) == (0.1, pytest.approx(0.012))
+
+
+def test_no_weak_curve_fails():
+    drain = synthetic.DRAIN
+    with pytest.raises(ekv.FitError, match="no output curve lies in weak inversion"):
+        fit.weak_curve({0.3: (drain, np.full(len(drain), 0.5e-6))}, 1e-6)
+
+
 def test_exact_curves_pass_the_check(exact_fits, tmp_path):
     runs, fits = exact_fits
     folder = tmp_path / "sweeps"
@@ -139,8 +160,7 @@ def test_exact_curves_pass_the_check(exact_fits, tmp_path):
 def test_gmid_bar_is_15_percent(tmp_path, capsys, error, caught):
     runs = synthetic.plan(LIMITS, SIZES)
     target = runs[3]
-    synthetic.write_all(tmp_path, runs, scales={target.tag: synthetic.scale_for(error)})
-    results = fit.check(runs, json.loads((tmp_path / "ekv.json").read_text())["fits"], tmp_path)
+    results = check_scaled(tmp_path, [target] + runs[:3] + runs[4:], [error])
     assert [run for run, _ in fit.failures(results)] == ([target] if caught else [])
 
     # A curve off Eq. 2 is off Eq. 1 too, so the command fails on the current at both levels.
@@ -228,10 +248,7 @@ def test_worst_body_level_is_found_last_in_the_file_too(tmp_path, capsys):
 @pytest.mark.parametrize("order", [(0.05, 0.14), (0.14, 0.05)])
 def test_worst_is_the_same_in_both_orders(tmp_path, order):
     runs = synthetic.plan(LIMITS, SIZES)[:2]
-    scales = {run.tag: synthetic.scale_for(error) for run, error in zip(runs, order)}
-    synthetic.write_all(tmp_path, runs, scales=scales)
-    results = fit.check(runs, json.loads((tmp_path / "ekv.json").read_text())["fits"], tmp_path)
-    run, result = fit.worst(results)
+    run, result = fit.worst(check_scaled(tmp_path, runs, order))
     assert result.gmid.worst == pytest.approx(0.14, abs=2e-4)
     assert run == runs[order.index(0.14)]
 
@@ -239,9 +256,7 @@ def test_worst_is_the_same_in_both_orders(tmp_path, order):
 @pytest.mark.parametrize("order", [(0.151, 0.20), (0.20, 0.151)])
 def test_every_fit_above_the_bar_is_listed(tmp_path, order):
     runs = synthetic.plan(LIMITS, SIZES)[:3]
-    scales = {run.tag: synthetic.scale_for(error) for run, error in zip(runs, order)}
-    synthetic.write_all(tmp_path, runs, scales=scales)
-    results = fit.check(runs, json.loads((tmp_path / "ekv.json").read_text())["fits"], tmp_path)
+    results = check_scaled(tmp_path, runs, order)
     assert [run for run, _ in fit.failures(results)] == runs[:2]
     assert fit.worst(results)[0] == runs[order.index(0.20)]
 
