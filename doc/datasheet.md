@@ -90,7 +90,7 @@ Voltages are taken in each device's own sense, so the PMOS figures are magnitude
 
 ### Check
 
-The check passes at all 45 fits. The worst errors of each geometry are given below. Every worst gm/ID error lies near IC = 10, where Eq. 2 falls below the simulated gm/ID. Every worst current error lies at VBS = -0.8 V, where n has fallen below its value at VBS = 0.
+The check passes at all 45 fits in the same run. The worst errors of each geometry are given below. Every worst gm/ID error lies near IC = 10, where Eq. 2 falls below the simulated gm/ID. Every worst current error lies at VBS = -0.8 V, where n has fallen below its value at VBS = 0.
 
 | Device | W/L (um) | Worst gm/ID error | Corner | IC | Worst current error | Corner |
 |---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ The check passes at all 45 fits. The worst errors of each geometry are given bel
 | sg13_lv_pmos | 0.15/0.13 | 9.56 % | ff_hot | 8.18 | 10.98 % | ff_hot |
 | sg13_lv_pmos | 1/1 | 9.73 % | ss_hot | 9.91 | 7.75 % | ff_hot |
 
-The fit window decides how close the short NMOS comes to the bar. The same sweeps, fitted again with other windows in place of IC 0.01 to 30, gave these worst gm/ID errors over all 45 fits. Eq. 1 fitted to itself shows why no window reaches zero, since the gm/ID of Eq. 1 lies up to 10.86 % above Eq. 2 near IC = 8.3 (`tests/test_fit.py`).
+The fit window decides how close the short NMOS comes to the bar. The same sweeps, fitted again with other windows in place of IC 0.01 to 30 by a script that called `sherd fit`'s own code (2026-12-23, not kept), gave these worst gm/ID errors over all 45 fits. Eq. 1 fitted to itself shows why no window reaches zero, since the gm/ID of Eq. 1 lies up to 10.86 % above Eq. 2 near IC = 8.3 (`tests/test_fit.py`).
 
 | Fit window (IC) | Worst gm/ID error | At |
 |---|---|---|
@@ -110,13 +110,13 @@ The fit window decides how close the short NMOS comes to the bar. The same sweep
 | 0.01 to 30 (used) | 13.11 % | sg13_lv_nmos 0.30/0.13, ff_cold |
 | 0.001 to 100 | 14.75 % | sg13_lv_nmos 0.20/0.13, ff_hot |
 
-The planted fault gmid_sqrt_dropped (Eq. 2 without its square root) reads 69.97 % at the same fit and fails the check at all 45 fits.
+The planted fault gmid_sqrt_dropped (Eq. 2 without its square root) reads 69.97 % at the same fit and fails the check at all 45 fits in the sign-off's faults check.
 
 ### Fit table
 
 The knee lies between 0.85 and 1.08 times 4 kT/q at every fit, so the weak-inversion floor of the reference text holds for the kit's devices once barrier lowering is taken apart from it. Barrier lowering itself is large. At 50 mV the threshold of the 0.13 um devices is 37 mV to 62 mV above the saturated one (23 mV to 31 mV for the long NMOS, whose pocket implants act the same way, and within 2 mV for the long PMOS). The cell sizing must take this into account for a pull-down in its linear region.
 
-Figures from `make test` on 2026-12-23 (`sherd sweep` and `sherd fit`, ngspice 45 with the kit's PSP models), copied from build/fit/table.md.
+Figures from `make test` in a clean clone (`.ci/run` on two cores, 2026-12-23, with ngspice 45 and the kit's PSP models), copied from build/fit/table.md.
 
 | Device | W/L (um) | Corner | VTH (mV) | n | I_spec (nA) | gamma (V^0.5) | 2 phiF (V) | VTH at 50 mV (mV) | Knee (mV) | 4 kT/q (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
