@@ -77,17 +77,21 @@ def _positive(vgs, ids):
     return np.asarray(vgs)[keep], np.asarray(ids)[keep]
 
 
+def _first_threshold(vgs, ids, unit):
+    """The gate voltage where the current reaches IC = ln(2)^2 of `unit` (I_spec W/L), Eq. 1's VTH."""
+    order = np.argsort(ids)
+    return float(np.interp(np.log(np.log(2) ** 2 * unit), np.log(ids[order]), vgs[order]))
+
+
 def fit_current(vgs, vds, ids, ratio, ut, window=FIT_WINDOW):
     """Fits VTH, n and I_spec of Eq. 1 to a transfer curve, on the relative current error."""
     vgs, ids = _positive(vgs, ids)
     if len(vgs) < MIN_FIT_POINTS:
         raise FitError(f"only {len(vgs)} points carry current")
 
-    # start from n = 1.3 and 300 nA, with VTH where the current reaches IC = ln(2)^2
+    # start from n = 1.3 and 300 nA
     n, ispec = 1.3, 300e-9
-    order = np.argsort(ids)
-    vth = float(np.interp(np.log(np.log(2) ** 2 * ispec * ratio), np.log(ids[order]), vgs[order]))
-    params = np.array([vth, n, np.log(ispec)])
+    params = np.array([_first_threshold(vgs, ids, ispec * ratio), n, np.log(ispec)])
     chosen, seen = None, []
     for _ in range(FIT_ROUNDS):
         ic = ids / (np.exp(params[2]) * ratio)
@@ -148,9 +152,8 @@ def fit_threshold(vgs, vds, ids, n, ispec, ratio, ut, window=FIT_WINDOW):
     keep = (ic >= window[0]) & (ic <= window[1])
     if keep.sum() < MIN_FIT_POINTS:
         raise FitError(f"only {keep.sum()} points lie between IC = {window[0]:g} and {window[1]:g}")
-    start = float(np.interp(np.log(np.log(2) ** 2 * ispec * ratio), np.log(np.sort(ids)), vgs[np.argsort(ids)]))
     result = least_squares(lambda p: np.log(current(vgs[keep], vds, p[0], n, ispec, ratio, ut)) - np.log(ids[keep]),
-                           [start], bounds=([-1.0], [2.0]), xtol=1e-12, ftol=1e-12, gtol=1e-12)
+                           [_first_threshold(vgs, ids, ispec * ratio)], bounds=([-1.0], [2.0]), xtol=1e-12, ftol=1e-12, gtol=1e-12)
     return float(result.x[0])
 
 

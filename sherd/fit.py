@@ -9,8 +9,8 @@ import numpy as np
 from . import ekv, sizes, sweep
 
 FIT = sizes.ROOT / "build" / "fit"
-FAIL_TEXT = "gm/ID error above 15 %"
-CURRENT_FAIL_TEXT = "Eq. 1 current error above 15 %"
+FAIL_TEXT = f"gm/ID error above {100 * ekv.CHECK_BAR:g} %"
+CURRENT_FAIL_TEXT = f"Eq. 1 current error above {100 * ekv.CHECK_BAR:g} %"
 
 
 class CheckError(Exception):
