@@ -7,15 +7,21 @@ CELLS := sherd_bitcell
 LAYOUT_sherd_bitcell := layout/bitcell.py
 
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-SWEEP_SOURCES := design/sizes.toml signoff/sherd.limits.toml sherd/sweep.py sherd/spice.py sherd/corners.py sherd/sizes.py
+SWEEP_SOURCES := design/sizes.toml design/search.toml signoff/sherd.limits.toml sherd/sweep.py sherd/spice.py sherd/corners.py sherd/sizes.py
 FIT_SOURCES := sherd/ekv.py sherd/fit.py
 
 # Runs a recipe line and prints its wall time, for the CI log.
 timed = @start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv views netlists layouts commit-netlists sweeps fit fit-check signoff test unit clean
+.PHONY: all venv views netlists layouts commit-netlists sweeps fit fit-check size confirm signoff test unit clean
 
-all: commit-netlists fit-check signoff
+# Sizing first, then the views of the new sizes, their confirmation and the sign-off
+all:
+	$(MAKE) --no-print-directory fit-check
+	$(MAKE) --no-print-directory size
+	$(MAKE) --no-print-directory commit-netlists layouts
+	$(MAKE) --no-print-directory confirm
+	$(MAKE) --no-print-directory signoff
 
 venv: $(VENV)/stamp
 
@@ -53,18 +59,33 @@ build/fit/ekv.json: build/sweeps/stamp $(FIT_SOURCES)
 fit-check: fit
 	$(PY) -m sherd fit --check
 
+# Cell sizing into build/size, copied over the committed sizes and report where they change.
+# sign-off's rebuilt check compares the two.
+size: fit
+	$(PY) -m sherd size cell --out build/size
+	cmp -s build/size/sizes.toml design/sizes.toml || cp build/size/sizes.toml design/sizes.toml
+	cmp -s build/size/sizing.md doc/sizing.md || cp build/size/sizing.md doc/sizing.md
+
+# Benches on the schematic of the sizes beside the model's figures
+confirm: netlists
+	$(PY) -m sherd confirm --model build/size/model.json --out build/confirm/confirm.md
+	cmp -s build/confirm/confirm.md doc/confirm.md || cp build/confirm/confirm.md doc/confirm.md
+
 signoff: views
 	signoff run signoff/sherd.toml
 
 unit: $(VENV)/stamp
 	$(PY) -m pytest -q tests
 
+# The committed sizes, report and confirmation stay as they are, so that sign-off compares them with fresh ones.
 test:
 	$(call timed,venv,$(MAKE) --no-print-directory venv)
-	$(call timed,unit tests,$(MAKE) --no-print-directory unit)
 	$(call timed,views,$(MAKE) --no-print-directory views)
+	$(call timed,unit tests,$(MAKE) --no-print-directory unit)
 	$(call timed,sweeps and fit,$(MAKE) --no-print-directory fit)
 	$(call timed,fit check,$(MAKE) --no-print-directory fit-check)
+	$(call timed,cell sizing,$(PY) -m sherd size cell --out build/size)
+	$(call timed,confirmation,$(PY) -m sherd confirm --model build/size/model.json --out build/confirm/confirm.md)
 	$(call timed,signoff,signoff run signoff/sherd.toml)
 
 clean:

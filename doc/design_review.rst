@@ -103,13 +103,13 @@ The device fit was built with three departures from the plan: the sweeps are mad
    * - EKV-1
      - The current model has no barrier-lowering term, so at small VDS it uses the VTH fitted at 1.2 V. On the 50 mV sweep the model reads 3.79 times the simulated current for the 0.3/0.13 pull-down at tt. With the fitted VTH at 50 mV it stays within 0.85 to 1.26.
      - high
-     - The cell model of the sizing uses the VTH at 50 mV and the barrier-lowering figure that the fit already writes to ``ekv.json``.
-     - open, to the cell sizing (``sizing:cell_ratios`` in ``signoff/pending``)
+     - The cell model of the sizing uses the VTH at 50 mV and the saturated VTH, straight in VDS between them.
+     - ``tests/test_cell.py`` (the threshold at 50 mV, between and at 1.2 V), and the model against the benches at every corner in ``doc/confirm.md``
    * - EKV-2
      - The leakage bias (VGS = 0, VDS = 0.5 V) lies 4 to 9 decades below the fit window. There the model reads 0.12 (pull-up at ss_cold) to 1.46 (long NMOS at ff_hot) times the simulated current, and 0.57 for the pull-up at tt.
      - high
      - The sizing takes the off current from a fit or a sweep at the leakage bias, not from Eq. 1 far outside its window.
-     - open, to the cell sizing (``sizing:cell_ratios``)
+     - Each sweep writes a hold table, the current drawn from the retention rail with every terminal at 0 or 0.5 V, and the cell model adds up those currents. It matches the leakage bench at tt (``tests/test_cell.py``, ``doc/confirm.md``) and at the four hot corners.
    * - EKV-3
      - Eq. 3 was fitted to thresholds whose n and I_spec were free at each body level, while the model pairs it with the n and I_spec of VBS = 0. At VBS = -0.6 V the model read 1.65 times the simulated current for the 0.3/0.13 NMOS at ff_hot (IC 0.01). The clamp sits at VBS = -0.5 V.
      - medium
@@ -124,7 +124,7 @@ The device fit was built with three departures from the plan: the sweeps are mad
      - The fit is made only at the swept widths, and I_spec differs by 1.30 at tt between W = 0.2 um and 0.3 um, so the sizing has no rule for a width it has not swept. The header and clamp have no sweep yet.
      - medium
      - The sizing sweeps every width it may choose, or a set of widths with a fit of I_spec and VTH against W. The header and clamp are swept once their sizes enter ``design/sizes.toml``.
-     - open, to the cell sizing and the power switches (``sizing:cell_ratios``)
+     - The cell search chooses only from ``design/search.toml``, whose every size and planted-fault width is swept and fitted (``tests/test_size.py``). Open for the header and clamp, which are not built yet.
    * - EKV-6
      - The knee was taken from the slope of the output curve, which the short NMOS's barrier lowering keeps high, so it read 161 mV at tt where a fit with a barrier-lowering term gives 98 mV.
      - low
@@ -134,4 +134,69 @@ The device fit was built with three departures from the plan: the sweeps are mad
      - ``ids`` leaves out gate and junction current. At ss_cold and the leakage bias the terminal current is 5.4 times ``ids`` for the NMOS and 35 times for the PMOS, though both are tiny there. At tt the two agree within 2 %.
      - low
      - ``ids`` stays the current of the fit. The leakage of the sizing comes from the terminal currents, as the leakage bench measures it.
-     - open, to the cell sizing (``sizing:cell_ratios``)
+     - the hold tables of EKV-2
+
+Review of the cell sizing
+-------------------------
+
+The cell sizing was built with four departures from the plan's model: the leakage comes from a table of swept terminal currents at the retention level instead of Eq. 1, VTH runs straight in VDS between the fits at 50 mV and at 1.2 V, the current above the fit window is divided by 1 + theta times the overdrive beyond it, and the search chooses only sizes of a swept grid. One reviewer who had no part in the work was given the issue, the plan's sections on the sizing tool, the specification's bitcell rows and a description of the change, and worked the cases below with its own bench runs on the schematic (2026-12-24). It found the leakage model within 0.002 % of the leakage bench on 12 candidates at tt, the hold SNM within +0.8 % to +2.6 % of the bench on the 12 lowest passing candidates, the write margin of the 24 lowest passing candidates at least 244 mV on the bench at sf_cold and sf_hot, the ranking unchanged when the grid is listed in another order, and missing, truncated and empty fit files refused. It did not run extraction, the mismatch rows or ``sherd confirm``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CELL-1
+     - The model's read SNM is high by up to 37 % and never low by more than 1.6 %. Of the 1064 candidates that the model then passed, 27 read below 100 mV on the bench at ff_hot or fs_hot. PD 0.15/0.13, AX 0.3/0.15, PU 0.15/0.2 clears the 115 mV bar in the model (115.3 mV then, 119.8 mV now) and reads 84.4 mV on the bench at ff_hot. The chosen cell's error is +16.6 % at ff_hot, past the guard band. The model's current is 12 % to 24 % high in the linear region at VDS = 0.1 V to 0.5 V (NMOS 0.2/0.13 at ff_hot), which lowers the stored 0 during a read by 20 mV to 40 mV.
+     - high
+     - Open. The bench decides: ``sherd confirm`` fails when a bench figure of the chosen cell misses its row, and the chosen cell's figures are met on the bench and after extraction. One attempt to mend the model, a VTH fitted at six more drain levels from 0.1 V to 0.8 V with one theta over all curves, left the error at VGS = 0.6 V unchanged (+22 % to +24 %) and put the saturated current at 1.2 V 16 % low, so it was not kept.
+     - ``tests/test_cell.py`` (listed miss, xfail), ``doc/confirm.md``
+   * - CELL-2
+     - The model gives access_w_doubled 121.7 mV of read SNM at fs_hot (122.8 mV now), on the passing side of the 100 mV row. The bench gives 97.5 mV on the schematic and the sign-off's fault run 97.23 mV after extraction, so the fault is caught.
+     - high
+     - The sizing report says that the model only warns on faults and that the sign-off's fault run decides. ``signoff/pending`` takes fault figures from the sign-off only.
+     - ``tests/test_cell.py`` (listed miss, xfail), the faults check of the sign-off
+   * - CELL-3
+     - The model gives pullup_w_tripled 179.6 mV of write margin at sf_cold (179.2 mV now), on the failing side of the 200 mV row. The bench gives 226.7 mV and the sign-off's fault run 227.16 mV, so the fault is not caught. The model's current of the 0.45/0.13 PMOS is 9 % to 25 % high at Q from 0.6 V to 0.9 V at sf_cold.
+     - high
+     - As CELL-2. A fault figure within 15 % of its limit is reported as undecided. ``signoff/pending`` lists the fault with the sign-off's figure.
+     - ``tests/test_cell.py`` (listed miss, xfail), the faults check of the sign-off
+   * - CELL-4
+     - The degradation factor switched on at a forward IC above 30, while the fit window is set on the net IC of the measured current. On the 50 mV curves of the narrow devices, whose net IC stays near 15, it acted on 156 to 227 points each and raised the worst 50 mV error from 15.3 % to 35.4 % (NMOS 0.15/0.13 at ss_hot).
+     - medium
+     - The factor is taken on the net IC, IC_f - IC_r, so it is 1 on every point the fit used.
+     - ``tests/test_cell.py`` (no degradation at 50 mV and full gate drive)
+   * - CELL-5
+     - A fit file whose ff_hot entries were those of ss_cold, or whose every entry claimed 1.1 V and 85 C, sized without complaint, and the fit window in the file was not read.
+     - medium
+     - ``sherd size cell`` checks each entry's process, temperature, supply and retention level against its corner in the limits file, and the fit window against the tool's.
+     - ``tests/test_size.py``
+   * - CELL-6
+     - A theta of NaN on one device silently refused every candidate with that device, and the run chose another cell and wrote it.
+     - medium
+     - Every figure of a fit entry must be a finite number in its range, and every hold table must hold its 8 finite points.
+     - ``tests/test_size.py``
+   * - CELL-7
+     - A garbled VTH gave a traceback from the process pool instead of an error line, and a hold table of 7 points was accepted.
+     - low
+     - The cell model's errors end the command with an error line and exit 1, and hold tables are checked as in CELL-6.
+     - ``tests/test_size.py``
+   * - CELL-8
+     - ``doc/confirm.md`` was written before the model's last figures.
+     - low
+     - ``make test`` writes the confirmation afresh and the sign-off's rebuilt check compares it with the committed one.
+     - the rebuilt check
+   * - CELL-9
+     - The refusal table said "below its guard-banded bar" for the leakage row, which is a maximum.
+     - low
+     - The wording follows the row's direction.
+     - ``doc/sizing.md``
+   * - CELL-10
+     - Rounding the leakage to three digits split two cells 0.011 % apart into different ranks while cells 0.1 % apart tied.
+     - low
+     - Leakages within 1 % of the lowest one left form a group, ordered by area, so the groups are anchored on their lowest member.
+     - ``tests/test_size.py`` (equal leakage and unequal area in both orders)

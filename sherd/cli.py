@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from . import corners, ekv, fit, netlist, sizes, spice, sweep
+from . import cell, confirm, corners, ekv, fit, netlist, size, sizes, spice, sweep
 
 
 def cores():
@@ -13,7 +13,21 @@ def cores():
 
 def plan(args):
     chosen = corners.pick(corners.load(args.limits), args.corner)
-    return sweep.plan(sizes.load(args.sizes), chosen)
+    grid = sizes.load_grid(args.search) if args.search else None
+    return sweep.plan(sizes.load(args.sizes), chosen, grid)
+
+
+def size_command(args):
+    result = size.size_cell(args.fit, args.limits, args.search, args.jobs)
+    chosen = result.chosen
+    print(f"chose {chosen.candidate.text()}: {chosen.leakage * 1e3:.3f} pA, {chosen.area:.3f} um2, "
+          f"{len([item for item in result.ranked if item.passed])} of {result.total} candidates pass")
+    targets = (args.sizes, args.report, args.model)
+    if args.out:
+        targets = tuple(os.path.join(args.out, name) for name in ("sizes.toml", "sizing.md", "model.json"))
+    for path in size.write(result, args.fit, args.limits, args.search, args.sizes, *targets):
+        print(f"wrote {path}")
+    return 0
 
 
 def main(argv=None):
@@ -28,25 +42,47 @@ def main(argv=None):
                        ("fit", "fit the EKV model to the sweeps, or check the fit with --check")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--sizes", default=str(sizes.SIZES), help="sizes file")
+        command.add_argument("--search", default=str(sizes.SEARCH),
+                             help="search grid of the cell sizing, swept too ('' for none)")
         command.add_argument("--limits", default=str(corners.LIMITS), help="limits file with the corners")
         command.add_argument("--corner", action="append", help="only this corner (repeatable)")
         command.add_argument("--sweeps", default=str(sweep.SWEEPS), help="sweep folder")
     commands.choices["sweep"].add_argument("--jobs", type=int, default=cores(), help="ngspice runs at a time")
+    commands.choices["fit"].add_argument("--jobs", type=int, default=cores(), help="fits at a time")
     commands.choices["fit"].add_argument("--out", default=str(fit.FIT), help="fit folder")
     commands.choices["fit"].add_argument("--check", action="store_true", help="check Eq. 2 against the sweeps")
     commands.choices["fit"].add_argument("--no-plots", action="store_true", help="skip the gm/ID plots")
+
+    sizing = commands.add_parser("size", help="size a block from the EKV fit")
+    sizing.add_argument("block", choices=["cell"], help="what to size")
+    sizing.add_argument("--fit", default=str(fit.FIT / "ekv.json"), help="fit file")
+    sizing.add_argument("--limits", default=str(corners.LIMITS), help="limits file with the corners and rows")
+    sizing.add_argument("--search", default=str(sizes.SEARCH), help="search grid")
+    sizing.add_argument("--sizes", default=str(sizes.SIZES), help="sizes file, read and written")
+    sizing.add_argument("--report", default=str(size.REPORT), help="sizing report to write")
+    sizing.add_argument("--model", default=str(size.OUT / "model.json"), help="model figures for sherd confirm")
+    sizing.add_argument("--out", help="write sizes.toml, sizing.md and model.json in this folder instead")
+    sizing.add_argument("--jobs", type=int, default=cores(), help="corners scored at a time")
+
+    checking = commands.add_parser("confirm", help="run the benches on the sized cell beside the model's figures")
+    confirm.add_arguments(checking)
     args = parser.parse_args(argv)
 
     try:
         if args.command == "netlist":
             for path in netlist.write(args.out, args.sizes):
                 print(f"wrote {path}")
+        elif args.command == "size":
+            return size_command(args)
+        elif args.command == "confirm":
+            return confirm.command(args.model, args.out)
         elif args.command == "sweep":
             runs = plan(args)
             paths = sweep.run_all(runs, args.sweeps, args.jobs)
             print(f"wrote {len(paths)} sweeps to {args.sweeps}")
         elif args.command == "fit" and not args.check:
-            fits = fit.fit_all(plan(args), args.sweeps, args.out, plots=not args.no_plots)
+            drawn = {(model, w, l) for model, w, l in sizes.geometries(sizes.load(args.sizes))}
+            fits = fit.fit_all(plan(args), args.sweeps, args.out, plots=not args.no_plots, plotted=drawn, jobs=args.jobs)
             print(f"wrote {args.out}/ekv.json with {len(fits)} fits")
         else:
             results = fit.check(plan(args), fit.load(f"{args.out}/ekv.json"), args.sweeps)
@@ -61,7 +97,7 @@ def main(argv=None):
                 return status
             print(f"fit check passed at all {len(results)} fits")
     except (sizes.SizesError, corners.CornerError, spice.SpiceError, sweep.SweepError, ekv.FitError,
-            fit.CheckError) as error:
+            fit.CheckError, size.SizingError, cell.CellError) as error:
         print(f"sherd: {error}", file=sys.stderr)
         return 1
     return 0

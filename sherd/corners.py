@@ -20,6 +20,8 @@ class Corner:
     process: str
     temp: float
     vdd: float
+    # retention level, from the corner's params
+    vret: float
 
 
 def load(path=LIMITS):
@@ -37,14 +39,17 @@ def load(path=LIMITS):
     found = []
     for entry in table.get("corner", []):
         try:
-            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["temp"]), float(entry["vdd"]))
+            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["temp"]), float(entry["vdd"]),
+                            float(entry["params"]["vret"]))
         except (KeyError, TypeError, ValueError) as error:
-            raise CornerError(f"{path}: a corner needs name, process, temp and vdd ({error})") from None
+            raise CornerError(f"{path}: a corner needs name, process, temp, vdd and params.vret ({error})") from None
         if corner.process not in PROCESSES:
             raise CornerError(f"{path}: corner {corner.name} has process {corner.process!r}, "
                               f"not one of {', '.join(PROCESSES)}")
         if not 0 < corner.vdd < 2:
             raise CornerError(f"{path}: corner {corner.name} has vdd = {corner.vdd:g} V")
+        if not 0 < corner.vret < corner.vdd:
+            raise CornerError(f"{path}: corner {corner.name} has vret = {corner.vret:g} V, not below vdd")
         found.append(corner)
     if not found:
         raise CornerError(f"{path}: no corners")

@@ -21,7 +21,7 @@ CHECK_BAR = 0.15
 # Slope factors outside this range are no bulk MOS device, and point to a wrong UT or a failed fit.
 N_RANGE = (1.0, 2.0)
 # The fit window is chosen from the fitted I_spec, so it is settled by repeating the fit.
-FIT_ROUNDS = 10
+FIT_ROUNDS = 30
 MIN_FIT_POINTS = 20
 MIN_CHECK_POINTS = 10
 # The knee is where the weak-inversion current reaches this fraction of its saturated value.
@@ -60,6 +60,39 @@ def gmid(ic, n, ut):
 def threshold(vbs, vth0, gamma, phi2f):
     """Eq. 3: the threshold voltage at a bulk-source voltage."""
     return vth0 + gamma * (np.sqrt(phi2f - np.asarray(vbs, dtype=float)) - np.sqrt(phi2f))
+
+
+def degradation(ic, n, ut, theta, ic_top=FIT_WINDOW[1]):
+    """Current factor 1 / (1 + theta (overdrive beyond the fit window)), with the overdrive 2 n UT sqrt(IC).
+
+    `ic` is the net inversion coefficient IC_f - IC_r, the same figure that places a point in the
+    fit window, so the factor is 1 on every point that the fit used.
+    """
+    beyond = 2 * n * ut * (np.sqrt(np.maximum(ic, 0.0)) - np.sqrt(ic_top))
+    return 1.0 / (1.0 + theta * np.maximum(beyond, 0.0))
+
+
+def fit_degradation(curves, n, ispec, ratio, ut, ic_top=FIT_WINDOW[1]):
+    """theta of `degradation`, on the relative current error of the points above the fit window.
+
+    `curves` holds (VGS, VDS, ID, VTH) for each transfer curve used, VTH being the one the model
+    takes at that drain voltage. Eq. 1 leaves out the mobility's fall at high gate voltage, which
+    makes the pull-down's linear current 20 to 25 % high at full gate drive.
+    """
+    points = []
+    for vgs, vds, ids, threshold in curves:
+        vgs, ids = _positive(vgs, ids)
+        keep = ids / (ispec * ratio) > ic_top
+        points += [(g, vds, i, threshold) for g, i in zip(vgs[keep], ids[keep])]
+    if len(points) < MIN_FIT_POINTS:
+        return 0.0
+    vgs, vds, ids, thresholds = (np.array(column, dtype=float) for column in zip(*points))
+    plain = current(vgs, vds, thresholds, n, ispec, ratio, ut)
+
+    def residual(p):
+        return np.log(plain * degradation(plain / (ispec * ratio), n, ut, p[0], ic_top)) - np.log(ids)
+
+    return float(least_squares(residual, [0.1], bounds=([0.0], [10.0]), xtol=1e-12, ftol=1e-12, gtol=1e-12).x[0])
 
 
 @dataclass(frozen=True)

@@ -1,6 +1,7 @@
 """`sherd fit`: the EKV parameters of every swept device and corner, and the gm/ID check."""
 
 import json
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -34,6 +35,11 @@ def fit_one(data):
     vgs, ids = data.linear
     vth_linear = ekv.fit_threshold(vgs, sweep.VDS_SMALL, ids, main.n, main.ispec, run.ratio, ut)
 
+    # mobility's fall above the fit window, from the saturated and the 50 mV curves
+    gate, saturated = data.saturation[0.0]
+    theta = ekv.fit_degradation([(gate, vdd, saturated, main.vth), (vgs, sweep.VDS_SMALL, ids, vth_linear)],
+                                main.n, main.ispec, run.ratio, ut)
+
     gate, weak_ic = weak_curve(data.output, main.ispec * run.ratio)
     knee = ekv.knee(*data.output[gate], ut)
 
@@ -43,8 +49,11 @@ def fit_one(data):
         "vth": main.vth, "n": main.n, "ispec": main.ispec, "rms": main.rms, "points": main.points,
         "gamma": body.gamma, "phi2f": body.phi2f, "body_vbs": body.vbs, "body_vth": body.vth,
         "body_miss": body.miss,
-        "vth_linear": vth_linear, "dibl": (vth_linear - main.vth) / (vdd - sweep.VDS_SMALL),
+        "vth_linear": vth_linear, "dibl": (vth_linear - main.vth) / (vdd - sweep.VDS_SMALL), "theta": theta,
+        "drain_vds": [sweep.VDS_SMALL, vdd], "drain_vth": [vth_linear, main.vth],
         "knee_vgs": gate, "knee_ic": weak_ic, "knee": knee, "floor": 4 * ut,
+        "vret": run.corner.vret,
+        "hold": [[*bias, drawn] for bias, drawn in sorted(data.hold.items())],
     }
 
 
@@ -63,22 +72,33 @@ def weak_curve(output, unit):
     return gate, weak_ic
 
 
-def fit_all(runs, sweeps=sweep.SWEEPS, out=FIT, plots=True):
-    fits, curves = [], []
-    for run in runs:
-        data = sweep.read(Path(sweeps) / f"{run.tag}.csv", run)
-        try:
-            fits.append(fit_one(data))
-        except ekv.FitError as error:
-            raise ekv.FitError(f"{run.tag}: {error}") from None
-        curves.append(data)
+def _fit_file(task):
+    run, sweeps = task
+    data = sweep.read(Path(sweeps) / f"{run.tag}.csv", run)
+    try:
+        return fit_one(data)
+    except ekv.FitError as error:
+        raise ekv.FitError(f"{run.tag}: {error}") from None
+
+
+def fit_all(runs, sweeps=sweep.SWEEPS, out=FIT, plots=True, plotted=None, jobs=1):
+    """Fits every run, `jobs` at a time, and writes ekv.json, the table and the gm/ID plots of the geometries in `plotted` (all for None)."""
+    tasks = [(run, sweeps) for run in runs]
+    if jobs > 1 and len(tasks) > 1:
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            fits = list(pool.map(_fit_file, tasks, chunksize=8))
+    else:
+        fits = [_fit_file(task) for task in tasks]
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     document = {"kit": sweep.spice.KIT, "fit_window": ekv.FIT_WINDOW, "fits": fits}
     (out / "ekv.json").write_text(json.dumps(document, indent=1) + "\n")
     (out / "table.md").write_text(table(fits))
     if plots:
-        plot(fits, curves, out / "plots")
+        chosen = [(fit, run) for fit, run in zip(fits, runs)
+                  if plotted is None or (fit["model"], fit["w"], fit["l"]) in plotted]
+        plot([fit for fit, _ in chosen], [sweep.read(Path(sweeps) / f"{run.tag}.csv", run) for _, run in chosen],
+             out / "plots")
     return fits
 
 
@@ -164,12 +184,12 @@ def failures(results, figure="gmid"):
 
 def table(fits):
     lines = ["| Device | W/L (um) | Corner | VTH (mV) | n | I_spec (nA) | gamma (V^0.5) | 2 phiF (V) "
-             "| VTH at 50 mV (mV) | Knee (mV) | 4 kT/q (mV) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| VTH at 50 mV (mV) | theta (1/V) | Knee (mV) | 4 kT/q (mV) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for fit in fits:
         lines.append(f"| {fit['model']} | {fit['w']:g}/{fit['l']:g} | {fit['corner']} | {1e3 * fit['vth']:.1f} "
                      f"| {fit['n']:.3f} | {1e9 * fit['ispec']:.1f} | {fit['gamma']:.3f} | {fit['phi2f']:.3f} "
-                     f"| {1e3 * fit['vth_linear']:.1f} | {1e3 * fit['knee']:.1f} | {1e3 * fit['floor']:.1f} |")
+                     f"| {1e3 * fit['vth_linear']:.1f} | {fit['theta']:.3f} | {1e3 * fit['knee']:.1f} | {1e3 * fit['floor']:.1f} |")
     return "\n".join(lines) + "\n"
 
 

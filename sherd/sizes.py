@@ -54,3 +54,57 @@ def geometries(table):
             size = device(table, block, name)
             found.add((model, size.w, size.l))
     return sorted(found)
+
+
+# Search grid of the cell sizing
+
+SEARCH = ROOT / "design" / "search.toml"
+# Drawing grid of widths, and of lengths (the layout centres each gate on a 5 nm grid)
+WIDTH_STEP = 0.005
+LENGTH_STEP = 0.010
+# The planted size faults: the device they scale, the factor and the row each must fail
+FAULTS = {"access_w_doubled": ("ax", 2, "read_snm"), "pullup_w_tripled": ("pu", 3, "write_margin")}
+
+
+@dataclass(frozen=True)
+class Choices:
+    widths: tuple
+    lengths: tuple
+
+
+def _on_step(value, step):
+    return abs(value / step - round(value / step)) < 1e-6
+
+
+def load_grid(path=SEARCH, block="bitcell"):
+    """The widths and lengths that the search may give each device of `block`."""
+    table = load(path)
+    grid = {}
+    for name in MODELS[block]:
+        try:
+            entry = table[block][name]
+            choices = Choices(tuple(float(w) for w in entry["w"]), tuple(float(l) for l in entry["l"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizesError(f"{path}: {block}.{name} needs lists w and l in um ({error})") from None
+        if not choices.widths or not choices.lengths:
+            raise SizesError(f"{path}: {block}.{name} has an empty list")
+        for value, step in [(w, WIDTH_STEP) for w in choices.widths] + [(l, LENGTH_STEP) for l in choices.lengths]:
+            if value <= 0 or not _on_step(value, step):
+                raise SizesError(f"{path}: {block}.{name} size {value:g} um is off the {step * 1000:g} nm grid")
+        grid[name] = choices
+    unknown = set(table.get(block, {})) - set(MODELS[block])
+    if unknown:
+        raise SizesError(f"{path}: {block} has no device {', '.join(sorted(unknown))}")
+    return grid
+
+
+def grid_geometries(grid, block="bitcell"):
+    """Every (model, width, length) that a search candidate or its planted faults draw, sorted."""
+    found = set()
+    for name, choices in grid.items():
+        factors = [1] + [factor for device, factor, _ in FAULTS.values() if device == name]
+        for w in choices.widths:
+            for l in choices.lengths:
+                for factor in factors:
+                    found.add((MODELS[block][name], round(w * factor, 6), l))
+    return sorted(found)

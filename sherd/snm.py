@@ -5,11 +5,11 @@ of the largest square with its diagonal there, and a lobe's SNM is the largest g
 the metastable point and a stable point.
 """
 
-import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
+
+from . import wrdata
 
 # Sweeps coarser than this miss the lobe's corner by too much to be judged.
 MAX_STEP = 0.01
@@ -48,29 +48,7 @@ class Margins:
 
 def read(path):
     """Reads the three columns that the butterfly benches write with wrdata."""
-    path = Path(path)
-    if not path.is_file():
-        raise SnmError(f"{path}: no such curve file")
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            # the header of wrdata's vector names
-            if number == 1 and not rows:
-                continue
-            raise SnmError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
-        if len(values) != 3:
-            raise SnmError(f"{path}:{number}: expected 3 columns (sweep, QB, Q), found {len(values)}")
-        if not all(math.isfinite(value) for value in values):
-            raise SnmError(f"{path}:{number}: a value is not finite: {line.strip()[:60]!r}")
-        rows.append(values)
-    if not rows:
-        raise SnmError(f"{path}: no curve data")
-    table = np.array(rows)
+    table = wrdata.read(path, ("sweep", "QB", "Q"), SnmError)
     return Butterfly(table[:, 0], table[:, 1], table[:, 2], str(path))
 
 

@@ -1,6 +1,7 @@
 """Device sweeps for the EKV fit, one ngspice run for each device geometry and corner."""
 
 import math
+import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -27,12 +28,14 @@ VDS_SMALL = 0.05
 OUTPUT_VGS = (-0.2, 0.5, 0.05)
 OUTPUT_VDS = 0.6
 
-KINDS = ("saturation", "linear", "output")
+KINDS = ("saturation", "linear", "output", "hold")
 COLUMNS = "sweep,vgs,vds,vbs,ids"
 # Fewest points a curve must hold to be read as a sweep
 MIN_POINTS = 100
 MIN_BODY = 3
 MIN_OUTPUT = 3
+# Every terminal of the hold table sits at 0 or at the retention level.
+HOLD_POINTS = 8
 
 
 class SweepError(Exception):
@@ -57,7 +60,7 @@ class Run:
     def header(self):
         corner = self.corner
         return (f"# sherd sweep: model={self.model} w={self.w:g} l={self.l:g} corner={corner.name} "
-                f"process={corner.process} temp={corner.temp:g} vdd={corner.vdd:g}")
+                f"process={corner.process} temp={corner.temp:g} vdd={corner.vdd:g} vret={corner.vret:g}")
 
 
 @dataclass(frozen=True)
@@ -69,12 +72,16 @@ class Sweep:
     linear: tuple
     # VGS -> (VDS, ID) at VBS = 0
     output: dict
+    # (VGS, VDS, VBS) -> current drawn from the retention rail, with every terminal at 0 or vret
+    hold: dict
     source: str
 
 
-def plan(table, corners):
-    """Every run the fit needs: each geometry of the sizes file and one long reference per model."""
+def plan(table, corners, grid=None):
+    """Every run the fit needs: each geometry of the sizes file and of the search grid, and one long reference per model."""
     geometries = set(sizes.geometries(table))
+    if grid is not None:
+        geometries |= set(sizes.grid_geometries(grid))
     for model in {model for model, _, _ in geometries}:
         geometries.add((model, REFERENCE_W, REFERENCE_L))
     for model, _, _ in geometries:
@@ -98,8 +105,9 @@ def deck(run):
 
 vd d 0 {sign * corner.vdd:g}
 vg g 0 0
+vs s 0 0
 vb b 0 0
-xm d g 0 b {run.model} w={run.w:g}u l={run.l:g}u ng=1
+xm d g s b {run.model} w={run.w:g}u l={run.l:g}u ng=1
 
 .control
 save {current} g b
@@ -114,10 +122,36 @@ wrdata linear.txt {current}
 dc vd {_range(0, sign * OUTPUT_VDS, sign * STEP)} vg {_range(sign * low, sign * high, sign * step)}
 wrdata output.txt {current} v(g)
 
+delete all
+{hold_lines(run)}
 showmod n.xm.n{run.model} : level
 .endc
 .end
 """
+
+
+def hold_points(run, vret=None):
+    """The terminal voltages (d, g, s, b) of the hold table, in volts as drawn, at the corner's vret or the one given."""
+    vret = run.corner.vret if vret is None else vret
+    bulk = 0.0 if SIGN[run.model] > 0 else vret
+    return [(d, g, s, bulk) for d in (0.0, vret) for g in (0.0, vret) for s in (0.0, vret)]
+
+
+def hold_lines(run):
+    """One operating point for each hold bias, printing the current that the vret terminals draw."""
+    lines = []
+    for index, point in enumerate(hold_points(run)):
+        lines += [f"alter v{name} dc = {value:g}" for name, value in zip("dgsb", point)]
+        drawn = " ".join(f"- i(v{name})" for name, value in zip("dgsb", point) if value > 0)
+        lines += ["op", f"let hold{index} = 0 {drawn}", f"print hold{index}"]
+    return "\n".join(lines)
+
+
+def own_sense(run, point):
+    """(VGS, VDS, VBS) of a hold point, positive in the device's own sense."""
+    sign = SIGN[run.model]
+    d, g, s, b = point
+    return tuple(round(sign * (value - s), 6) for value in (g, d, b))
 
 
 def _columns(path, count):
@@ -138,7 +172,7 @@ def simulate(run, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sweep.sp").write_text(deck(run))
-    spice.run(folder, "sweep.sp")
+    stdout, _ = spice.run(folder, "sweep.sp")
 
     sign = SIGN[run.model]
     vdd = run.corner.vdd
@@ -149,6 +183,12 @@ def simulate(run, folder):
     rows += [("linear", sign * g, VDS_SMALL, 0.0, i) for g, i in zip(gate, current)]
     drain, current, gate = _columns(folder / "output.txt", 2)
     rows += [("output", sign * g, sign * d, 0.0, i) for d, i, g in zip(drain, current, gate)]
+
+    printed = dict(re.findall(r"^hold(\d+) = (\S+)$", stdout, re.MULTILINE))
+    for index, point in enumerate(hold_points(run)):
+        if str(index) not in printed:
+            raise SweepError(f"{folder}: ngspice printed no current for hold point {index}")
+        rows.append(("hold", *own_sense(run, point), float(printed[str(index)])))
     return rows
 
 
@@ -186,6 +226,11 @@ def read(path, run):
     for kind in KINDS:
         if not data[kind]:
             raise SweepError(f"{path}: no {kind} sweep")
+    hold = {tuple(round(value, 6) for value in row[:3]): row[3] for row in data["hold"]}
+    expected = {own_sense(run, point) for point in hold_points(run)}
+    if len(data["hold"]) != HOLD_POINTS or set(hold) != expected:
+        raise SweepError(f"{path}: the hold table must hold the {HOLD_POINTS} biases of 0 and "
+                         f"{run.corner.vret:g} V, once each")
 
     saturation = _curves(path, np.array(data["saturation"]), by=2, x=0)
     if 0.0 not in saturation or len(saturation) < MIN_BODY:
@@ -197,7 +242,7 @@ def read(path, run):
     output = _curves(path, np.array(data["output"]), by=0, x=1)
     if len(output) < MIN_OUTPUT:
         raise SweepError(f"{path}: the output sweep has {len(output)} gate levels, fewer than {MIN_OUTPUT}")
-    return Sweep(run, saturation, next(iter(linear.values())), output, str(path))
+    return Sweep(run, saturation, next(iter(linear.values())), output, hold, str(path))
 
 
 def _curves(path, table, by, x):

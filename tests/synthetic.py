@@ -13,6 +13,7 @@ OUTPUT_GATE = np.round(np.arange(-0.2, 0.5 + 1e-9, 0.05), 6)
 # Slope of ln ID against VDS in the weak-inversion tail, in 1/V
 TAIL_SLOPE = 1.0
 BISECTIONS = 100
+HOLD_CURRENT = 1e-12
 
 
 def scaled_curve(vgs, vth, n, ispec, ratio, ut, scale):
@@ -59,6 +60,10 @@ def rows(run, vth, n, ispec, gamma, phi2f, shift=0.02, scale=None):
         top = ispec * run.ratio * ekv.inversion(vgs, vth, n, ut)
         ids = top * (1 - np.exp(-DRAIN / ut)) * np.exp(TAIL_SLOPE * DRAIN)
         found += [("output", vgs, d, 0.0, i) for d, i in zip(DRAIN, ids)]
+    # hold table: 1 pA for each terminal at the retention level
+    for point in sweep.hold_points(run):
+        drawn = HOLD_CURRENT * sum(1 for value in point if value > 0)
+        found.append(("hold", *sweep.own_sense(run, point), drawn))
     return found
 
 

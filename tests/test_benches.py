@@ -11,22 +11,22 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
 
-def run_bench(folder, bench, vdd, extra="", tail=""):
+def run_bench(folder, bench, vdd, extra="", tail="", sizes_path=None, process="tt", temp=27):
     """Runs a signoff bench on the bitcell with `extra` lines added inside the cell.
 
     `tail` goes after the bench, for a second measurement on the same deck.
     Returns the printed `name = value` figures and the log.
     """
     cell = folder / "sherd_bitcell.spice"
-    netlist.write(folder)
+    netlist.write(folder, *([sizes_path] if sizes_path else []))
     text = cell.read_text()
     cell.write_text(text.replace(".ends sherd_bitcell", extra + "\n.ends sherd_bitcell"))
     body = (BENCHES / f"{bench}.sp").read_text().replace("{vdd}", str(vdd))
     (folder / "bench.sp").write_text(body)
     (folder / "top.sp").write_text(
-        "* bench on the kit at tt\n"
-        ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
-        f".include {cell.name}\n.param vdd={vdd}\n.temp 27\n.include bench.sp\n{tail}\n"
+        f"* bench on the kit at {process}\n"
+        f".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}\n"
+        f".include {cell.name}\n.param vdd={vdd}\n.temp {temp}\n.include bench.sp\n{tail}\n"
         ".control\nshowmod n.xdut.xpd0.nsg13_lv_nmos : level\n.endc\n.end\n")
     stdout, log = run_ngspice(folder, "top.sp")
     figures = {name: float(value) for name, value in

@@ -14,7 +14,7 @@ from sherd import cli, corners, ekv, fit, sweep
 CASES = Path(__file__).resolve().parent / "cases"
 LIMITS = CASES / "fit_limits.toml"
 SIZES = CASES / "fit_sizes.toml"
-TT = corners.Corner("tt", "tt", 27.0, 1.2)
+TT = corners.Corner("tt", "tt", 27.0, 1.2, 0.5)
 UT_27 = 1.380649e-23 * 300.15 / 1.602176634e-19
 
 
@@ -26,7 +26,7 @@ def check_scaled(folder, runs, errors):
 
 
 def check_command(folder, *extra):
-    return cli.main(["fit", "--check", "--limits", str(LIMITS), "--sizes", str(SIZES),
+    return cli.main(["fit", "--check", "--limits", str(LIMITS), "--sizes", str(SIZES), "--search", "",
                      "--sweeps", str(folder), "--out", str(folder), *extra])
 
 
@@ -280,7 +280,7 @@ def test_missing_sweep_fails(good_folder, capsys):
 
 def test_fit_of_a_missing_sweep_fails(good_folder, capsys):
     first_sweep(good_folder).unlink()
-    status = cli.main(["fit", "--no-plots", "--limits", str(LIMITS), "--sizes", str(SIZES),
+    status = cli.main(["fit", "--no-plots", "--limits", str(LIMITS), "--sizes", str(SIZES), "--search", "",
                        "--sweeps", str(good_folder), "--out", str(good_folder / "fit")])
     assert status == 1
     assert "sweep missing" in capsys.readouterr().err
@@ -299,7 +299,9 @@ def test_empty_sweep_fails(good_folder, capsys):
     (lambda lines: lines[:5] + ["saturation,0.1,1.2,0,nan"] + lines[5:], "not finite"),
     (lambda lines: [line for line in lines if not line.startswith("linear")], "no linear sweep"),
     (lambda lines: [line for line in lines if not line.startswith("output,0.5")], None),
-    (lambda lines: lines[:-250], "fewer than"),
+    (lambda lines: lines[:-258] + lines[-8:], "fewer than"),
+    (lambda lines: lines[:-1], "hold table"),
+    (lambda lines: lines[:-1] + [lines[-2]], "hold table"),
     (lambda lines: [lines[0].replace("corner=tt", "corner=ss_cold")] + lines[1:], "is not that of"),
     (lambda lines: [lines[0]] + ["sweep,vgs,vds,ids"] + lines[2:], "expected the columns"),
 ])
@@ -360,7 +362,7 @@ def test_one_known_corner_checks_only_that_corner(good_folder, capsys):
     ("fit_limits_bad_process.toml", "process 'xs'"),
 ])
 def test_wrong_limits_fail(tmp_path, capsys, limits, message):
-    status = cli.main(["sweep", "--limits", str(CASES / limits), "--sizes", str(SIZES),
+    status = cli.main(["sweep", "--limits", str(CASES / limits), "--sizes", str(SIZES), "--search", "",
                        "--sweeps", str(tmp_path)])
     assert status == 1
     assert message in capsys.readouterr().err

@@ -6,7 +6,7 @@ import pytest
 
 from sherd import corners, ekv, fit, sizes, spice, sweep
 
-TT = corners.Corner("tt", "tt", 27.0, 1.2)
+TT = corners.Corner("tt", "tt", 27.0, 1.2, 0.5)
 NMOS = sweep.Run("sg13_lv_nmos", 0.3, 0.13, TT)
 PMOS = sweep.Run("sg13_lv_pmos", 0.15, 0.13, TT)
 
@@ -93,7 +93,7 @@ def test_run_without_a_psp_device_fails(tmp_path):
 
 
 def test_sweep_at_a_process_the_kit_lacks_fails(tmp_path):
-    run = sweep.Run("sg13_lv_nmos", 0.3, 0.13, corners.Corner("xs", "xs", 27.0, 1.2))
+    run = sweep.Run("sg13_lv_nmos", 0.3, 0.13, corners.Corner("xs", "xs", 27.0, 1.2, 0.5))
     with pytest.raises(spice.SpiceError):
         sweep.simulate(run, tmp_path)
     assert not (tmp_path / "saturation.txt").exists()

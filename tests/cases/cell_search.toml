@@ -1,0 +1,12 @@
+# A one-candidate search grid for the sizing tests, in um.
+[bitcell.pd]
+w = [0.2]
+l = [0.13]
+
+[bitcell.ax]
+w = [0.2]
+l = [0.13]
+
+[bitcell.pu]
+w = [0.15]
+l = [0.13]

@@ -4,12 +4,13 @@ SHERD sizes SRAM for duty-cycled sensor nodes in IHP SG13G2. The memory spends m
 
 | Block | State |
 |---|---|
-| `sherd_bitcell` | schematic, layout and benches built, signed off on the extracted netlist |
+| `sherd_bitcell` | sized by `sherd size cell`, schematic, layout and benches built, signed off on the netlist extracted with R and C |
 | periphery cells and `sherd_sram8x8` | not built yet (see `signoff/pending`) |
 | EKV device fit | sweeps at every corner, fit and gm/ID check built, run in `make test` |
-| cell and power sizing | not built yet (see `signoff/pending`) |
+| cell sizing | EKV cell model, grid search and bench confirmation built, run in `make test` |
+| power sizing | not built yet (see `signoff/pending`) |
 
-The datasheet is `doc/datasheet.md` and the review record is `doc/design_review.rst`.
+The datasheet is `doc/datasheet.md`, the cell sizing is explained in `doc/sizing.md` and confirmed in `doc/confirm.md`, and the review record is `doc/design_review.rst`.
 
 ## Tools
 
@@ -25,10 +26,10 @@ Beside those it needs Python 3.11 or newer, GNU make and the IHP SG13G2 kit unde
 
 ## Commands
 
-    make         # build every view, fit and check the device model, and sign off
-    make test    # unit tests, every layout and netlist built from source, the device fit and its check, then `signoff run signoff/sherd.toml`
+    make         # fit and check the device model, size the cell, build every view, confirm the sizes and sign off
+    make test    # every layout and netlist built from source, unit tests, the device fit and its check, the sizing and its confirmation, then `signoff run signoff/sherd.toml`
 
-Both create the virtual environment on a fresh machine. `make views` builds only the netlists and layouts from `design/sizes.toml`, which is what a planted size fault uses. `make` also copies the fresh netlists into `netlists/`, where they are committed.
+Both create the virtual environment on a fresh machine. `make views` builds only the netlists and layouts from `design/sizes.toml`, which is what a planted size fault uses. `make` also copies the fresh netlists, sizes, sizing report and confirmation into `netlists/`, `design/` and `doc/`, where they are committed. `make test` leaves those alone and writes its own under build/, and the sign-off's rebuilt check compares the two.
 
 The EKV fit has three steps, which `make fit-check` runs in order.
 
@@ -38,15 +39,22 @@ The EKV fit has three steps, which `make fit-check` runs in order.
 | `sherd fit` | build/fit/ekv.json, build/fit/table.md and the gm/ID plots in build/fit/plots/ |
 | `sherd fit --check` | the worst gm/ID error of each device, size and corner, and exit 1 above 15 % |
 
+The sweeps cover every size that `design/sizes.toml` draws and every size in the cell search grid, `design/search.toml`. The cell sizing then has two steps, which `make` runs after the fit.
+
+| Command | Writes |
+|---|---|
+| `sherd size cell` | the bitcell part of `design/sizes.toml`, `doc/sizing.md`, and the model's figures in build/size/model.json |
+| `sherd confirm` | `doc/confirm.md`: the benches on the schematic of the chosen sizes at every corner, beside the model |
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `sherd/` | the Python package (`python -m sherd netlist`, `sweep`, `fit`) |
-| `design/` | `sizes.toml` |
+| `sherd/` | the Python package (`python -m sherd netlist`, `sweep`, `fit`, `size cell`, `confirm`) |
+| `design/` | `sizes.toml` and the cell search grid `search.toml` |
 | `netlists/` | generated cell netlists |
 | `layout/` | klayout.db scripts, one per cell, and the shared drawing module |
 | `benches/` | ngspice decks and their post-processing |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | unit tests, the inputs we wrote (`cases/`) and planted faults (`faults/`) |
-| `doc/` | datasheet and design review |
+| `doc/` | datasheet, sizing report, confirmation, the plot script of the cell's curves, and the design review |

@@ -13,54 +13,62 @@
 
 | Device | W/L (um) |
 |---|---|
-| PD | 0.30/0.13 |
+| PD | 0.20/0.13 |
 | AX | 0.20/0.13 |
 | PU | 0.15/0.13 |
 
-The pitch is 3.86 um by 1.835 um, or 7.08 um². This misses the stretch goal of 5 um². Most of the excess is the substrate tie inside the cell (about 1.6 um²), the contacts on the top and bottom edges, which must lie whole inside the pitch and so can't be shared with a neighbour, and the n-well spacing between the NMOS and PMOS diffusion.
+The sizes come from `sherd size cell` (see `doc/sizing.md`), which scores every candidate of the search grid with the EKV cell model at all nine corners and keeps the lowest retention leakage among those that meet every bitcell row with a 15 % guard band. The cell ratio PD/AX is 1.0 and the pull-up ratio PU/AX is 0.75. A cell ratio of 1 is lower than the usual rule of thumb, and the read SNM still holds because the kit's short access device is velocity saturated and source degenerated. `sherd confirm` ran the benches on the schematic of these sizes at every corner beside the model (see `doc/confirm.md`).
+
+The pitch is 3.86 um by 1.895 um, or 7.31 um². This misses the stretch goal of 5 um². Most of the excess is the substrate tie inside the cell (about 1.6 um²), the contacts on the top and bottom edges, which must lie whole inside the pitch and so can't be shared with a neighbour, and the n-well spacing between the NMOS and PMOS diffusion. The narrower pull-down makes the drawn cell 60 nm taller than the first cut's 1.835 um, because the layout script lifts the NMOS column to clear the poly under the PMOS strip.
 
 ### Results
 
-Every figure below is from the extracted netlist of the run `make test` on 2026-12-23 (signoff 1.6c, `signoff run signoff/sherd.toml`). Rows at the retention level run with the cell supply at 0.5 V.
+Every figure below is from the netlist extracted with R and C (`parasitics = "rc"`) in the run `RUN`. Rows at the retention level run with the cell supply at 0.5 V.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Read SNM at 1.2 V | at least 100 mV | 174.61 mV | fs_hot |
-| Write margin by bitline sweep | at least 200 mV | 296.28 mV | sf_cold |
-| Hold SNM at 0.5 V | at least 50 mV | 176.94 mV | fs_hot |
-| Hold SNM at 0.5 V, 40 samples, mean - 3 sigma | at least 20 mV | 181.34 mV | tt |
-| Cell leakage at 0.5 V | at most 1 nA | 0.0066 nA | tt, 27 °C |
-| Cell area (stretch) | at most 5 um² | 7.08 um² | |
+| Read SNM at 1.2 V | at least 100 mV | 153.28 mV | fs_hot |
+| Write margin by bitline sweep | at least 200 mV | 311.40 mV | sf_cold |
+| Hold SNM at 0.5 V | at least 50 mV | 180.49 mV | fs_hot |
+| Hold SNM at 0.5 V, 40 samples, mean - 3 sigma | at least 20 mV | 179.27 mV | tt |
+| Cell leakage at 0.5 V | at most 1 nA | 0.0056 nA | tt, 27 °C |
+| Cell area (stretch) | at most 5 um² | 7.31 um² | |
 
-| Corner | Read SNM (mV) | Write margin (mV) | Hold SNM at 0.5 V (mV) |
-|---|---|---|---|
-| tt | 234.79 | 375.96 | 207.31 |
-| ss_cold | 265.79 | 331.56 | 211.96 |
-| ss_hot | 227.51 | 386.52 | 198.32 |
-| ff_cold | 234.64 | 373.32 | 214.02 |
-| ff_hot | 181.03 | 430.44 | 189.98 |
-| sf_cold | 276.16 | 296.28 | 199.68 |
-| sf_hot | 233.73 | 346.20 | 184.39 |
-| fs_cold | 225.27 | 408.12 | 179.99 |
-| fs_hot | 174.61 | 469.08 | 176.94 |
+| Corner | Read SNM (mV) | Write margin (mV) | Hold SNM at 0.5 V (mV) | SVNM (mV) | SINM (uA) | WTV (mV) | WTI (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 218.24 | 393.24 | 209.59 | 404.41 | 59.61 | 596.84 | 13.82 |
+| ss_cold | 251.97 | 349.08 | 216.38 | 425.02 | 56.43 | 607.21 | 10.75 |
+| ss_hot | 211.01 | 407.16 | 201.36 | 401.77 | 41.85 | 602.56 | 8.98 |
+| ff_cold | 217.16 | 387.48 | 215.19 | 402.25 | 75.89 | 585.38 | 20.55 |
+| ff_hot | 160.34 | 453.72 | 190.88 | 368.67 | 46.48 | 582.85 | 15.95 |
+| sf_cold | 263.76 | 311.40 | 196.08 | 457.45 | 63.20 | 565.40 | 18.09 |
+| sf_hot | 218.25 | 365.64 | 181.61 | 422.95 | 46.29 | 570.32 | 15.00 |
+| fs_cold | 207.46 | 424.68 | 183.71 | 385.56 | 68.62 | 615.20 | 12.29 |
+| fs_hot | 153.28 | 491.64 | 180.49 | 357.22 | 42.20 | 609.93 | 9.84 |
 
-The leakage row is given at tt only. The same bench on the schematic at the hot corners (`signoff sim signoff/sherd.toml leakage --schematic --at vdd=0.5 --corner C`, 2026-12-23, not a sign-off) reads more than the tt limit at two of them, which matters for the retention current of a large array:
+The four N-curve figures are stretch rows with no limit. SVNM and SINM are the voltage and the current that Q takes from the stable 0 to the metastable point, and WTV and WTI those from the metastable point to the stable 1, with WTI given as the magnitude of the negative current peak.
+
+![Read and hold butterflies and the read N-curve at the worst corner of each](cell_worst.png)
+
+The plot is drawn by `doc/cell_plots.py` from the curves of the same run.
+
+The leakage row is given at tt only. The same bench on the schematic at the hot corners (`signoff sim signoff/sherd.toml leakage --schematic --at vdd=0.5 --corner C`, not a sign-off) reads more than the tt limit at one of them, which matters for the retention current of a large array. The cell model's leakage, which comes from swept terminal currents, agrees with each of these to 0.02 %.
 
 | Corner | Cell leakage at 0.5 V (nA) |
 |---|---|
-| ff_hot | 3.94 |
-| fs_hot | 1.02 |
-| sf_hot | 0.62 |
-| ss_hot | 0.055 |
+| ff_hot | 3.80 |
+| fs_hot | 0.93 |
+| sf_hot | 0.60 |
+| ss_hot | 0.048 |
 
 ### Planted faults
 
-Neither cell fault is caught at these sizes, and the sizes are not changed to catch them. Both figures are from the fault runs of the same sign-off.
+The access fault is caught at these sizes and the pull-up fault is not. The sizes were chosen by the leakage objective alone and are not changed to catch a fault. Both figures are from the fault runs of the same sign-off, and the cell model's figures come from `doc/sizing.md`.
 
-| Fault | Row | Faulted worst | Corner |
-|---|---|---|---|
-| access_w_doubled (AX 0.40/0.13) | read SNM, at least 100 mV | 117.70 mV | fs_hot |
-| pullup_w_tripled (PU 0.45/0.13) | write margin, at least 200 mV | 201.96 mV | sf_hot |
+| Fault | Row | Faulted worst | Corner | Cell model | Caught |
+|---|---|---|---|---|---|
+| access_w_doubled (AX 0.40/0.13) | read SNM, at least 100 mV | 97.23 mV | fs_hot | 121.7 mV | yes |
+| pullup_w_tripled (PU 0.45/0.13) | write margin, at least 200 mV | 227.16 mV | sf_cold | 179.6 mV | no |
 
 ### Benches
 
@@ -70,12 +78,32 @@ Neither cell fault is caught at these sizes, and the sizes are not changed to ca
 | butterfly_hold | snm_mv | as above with WL at 0 |
 | write_sweep | margin_mv | BL ramped from VDD to 0 in 1 us with WL at VDD and Q starting at 1. The margin is BL at the flip; a cell that never flips or did not start at 1 reads 0. |
 | leakage | cell_na | VDD, BL and BLB at the supply, WL at 0. The larger total of the two stored states. |
+| ncurve | svnm_mv, sinm_ua, wtv_mv, wti_ua | Q forced and swept from 0 to VDD with WL, BL and BLB at VDD and QB free. `sherd/ncurve.py` finds the three zeros of the current into Q. |
 
-The SNM code agrees with a rotated-axes construction done inside ngspice to within 0.01 mV at tt (`tests/test_snm.py`). At tt and 1.2 V the write margin of the ramp (376.2 mV) agrees with a DC sweep of BL from the held state (377.0 mV), and a 1 GOhm resistor added from either storage node to VSS raises the leakage figure by the hand figure of 0.5 nA at 0.5 V in both stored states (`tests/test_benches.py`).
+The SNM code agrees with a rotated-axes construction done inside ngspice to within 0.01 mV at tt (`tests/test_snm.py`). At tt and 1.2 V the write margin of the ramp (393.72 mV) agrees with a DC sweep of BL from the held state (394.0 mV), and a 1 GOhm resistor added from either storage node to VSS raises the leakage figure by the hand figure of 0.5 nA at 0.5 V in both stored states (`tests/test_benches.py`). At tt the N-curve's SVNM (404.97 mV) agrees with the distance from the read butterfly's stable low point to its metastable point (404.98 mV) (`tests/test_ncurve.py`). These three comparisons were run on the schematic of the sizes above with the decks of the unit tests, on 2026-12-24.
+
+## Cell sizing
+
+`sherd size cell` scores every candidate of `design/search.toml` (1296 of them: PD 0.15 um to 0.4 um wide, AX 0.15 um to 0.3 um, PU 0.15 um and 0.2 um, each at L = 0.13, 0.15 and 0.2 um) with a Python model of the cell at all nine corners, and takes about half a minute on two cores. Each storage node is solved by bisection on its current balance, with the drain current I_spec W/L (IC_f - IC_r) of the fit, VTH straight in VDS between the fits at 50 mV and 1.2 V, Eq. 3 for the access device's body, and the fitted fall of the current above IC = 30. The butterflies go through the same SNM code as the benches, the write margin is the lowest bitline that still holds Q at 1, and the leakage adds up the swept hold currents of the six devices. A candidate must meet every bitcell row at its worst corner with a 15 % guard band (read SNM 115 mV, write margin 230 mV, hold SNM 57.5 mV, leakage 0.85 nA). Of those, the lowest leakage wins, with leakages within 1 % taken as equal and then the smaller drawn area winning. The mismatch and stretch rows are left to the sign-off.
+
+`sherd confirm` then runs the benches on the schematic of the chosen sizes at every corner. The model's worst errors against them, from `doc/confirm.md`, are below. The read SNM runs high because the model's current is 12 % to 24 % high in the linear region at VDS = 0.1 V to 0.5 V, where the pull-down sits during a read, so at ff_hot the model's error passes the guard band and the bench decides (review case CELL-1). The N-curve currents run high for the same reason.
+
+| Figure | Worst model error | Corner |
+|---|---|---|
+| Read SNM | +16.6 % | ff_hot |
+| Write margin | -4.2 % | sf_cold |
+| Hold SNM | +2.7 % | fs_hot |
+| Leakage | 0.0 % | tt |
+| SVNM | +5.4 % | ff_hot |
+| SINM | +26.0 % | ff_hot |
+| WTV | +0.5 % | ff_hot |
+| WTI | +27.4 % | ff_hot |
+
+The model's fault figures are on the wrong side of both limits (review cases CELL-2 and CELL-3): 122.8 mV of read SNM with AX doubled, where the fault run reads 97.23 mV, and 179.2 mV of write margin with PU tripled, where it reads 227.16 mV. The sizing report therefore only warns about faults, and the sign-off's fault runs decide.
 
 ## EKV device fit
 
-The sizing tool describes each kit device by the EKV model of "Ultra-Low-Voltage IC Design Methods" (section 2.1 and 2.2). `sherd sweep` simulates every device geometry that `design/sizes.toml` draws, and a 1/1 um reference of each device, at the nine sign-off corners in ngspice with the kit's PSP models. `sherd fit` fits the model to the device's channel current (PSP's `ids`, so gate, junction and impact-ionisation currents are left out), and `sherd fit --check` compares the model with the sweeps. The sweeps are made for each width as well as each length, because the kit's narrow-width effect is large. In a throwaway deck at tt with VGS = VDS = 1.2 V (2026-12-23), the 0.13 um NMOS carried 548 uA/um at W = 0.15 um and 390 uA/um at W = 0.3 um.
+The sizing tool describes each kit device by the EKV model of "Ultra-Low-Voltage IC Design Methods" (section 2.1 and 2.2). `sherd sweep` simulates every device geometry that `design/sizes.toml` draws, every geometry of the cell search grid `design/search.toml` with the planted faults' widths, and a 1/1 um reference of each device, at the nine sign-off corners in ngspice with the kit's PSP models. `sherd fit` fits the model to the device's channel current (PSP's `ids`, so gate, junction and impact-ionisation currents are left out), and `sherd fit --check` compares the model with the sweeps. The sweeps are made for each width as well as each length, because the kit's narrow-width effect is large. In a throwaway deck at tt with VGS = VDS = 1.2 V (2026-12-23), the 0.13 um NMOS carried 548 uA/um at W = 0.15 um and 390 uA/um at W = 0.3 um.
 
 | Figure | Sweep | Method |
 |---|---|---|
@@ -85,22 +113,23 @@ The sizing tool describes each kit device by the EKV model of "Ultra-Low-Voltage
 | Knee | ID against VDS at the gate voltage nearest IC = 0.01 | ln ID fitted with ln(1 - exp(-VDS/(m UT))) plus a cubic in VDS for barrier lowering, knee at m UT ln 50, the 98 % point |
 | gm/ID error | the Eq. 1 sweep | Eq. 2 with the fitted n and I_spec against dID/dVGS / ID, largest relative error over IC 0.1 to 10 |
 | Current error | the Eq. 1 sweep at every VBS | Eq. 1 with VTH from Eq. 3 against ID, largest relative error over IC 0.1 to 10 |
+| theta | the Eq. 1 sweep and the 50 mV sweep, points above IC = 30 | ID divided by 1 + theta 2 n UT (sqrt(IC) - sqrt(30)), IC being the net IC_f - IC_r, least squares on the log of the current with VTH, n and I_spec held |
+| Hold table | operating points with every terminal at 0 or 0.5 V (bulk at 0 for the NMOS, at 0.5 V for the PMOS) | the current drawn by the terminals at 0.5 V, as the leakage bench measures a cell |
 
 Voltages are taken in each device's own sense, so the PMOS figures are magnitudes. I_spec is the current of one square (ID = I_spec W/L IC). The check fails above 15 % on either error. The bar on gm/ID is the specification's, and the bar on the current is our own, so that a wrong VTH, Eq. 3 or kT/q can't pass with a good gm/ID. It also fails on a slope factor outside 1 to 2.
 
 ### Check
 
-The check passes at all 45 fits in the same run. The worst errors of each geometry are given below. Every worst gm/ID error lies near IC = 10, where Eq. 2 falls below the simulated gm/ID. Every worst current error lies at VBS = -0.8 V, where n has fallen below its value at VBS = 0.
+The check passes at all 342 fits of the run `RUN`. Over all of them the worst gm/ID error is 13.11 % (sg13_lv_nmos 0.3/0.13, ff_cold, IC 9.93) and the worst current error is 12.54 % (sg13_lv_nmos 0.6/0.15, fs_hot, VBS = -0.8 V). The worst errors of the geometries that the cell draws, and of the references, are given below. Every worst gm/ID error lies near IC = 10, where Eq. 2 falls below the simulated gm/ID.
 
 | Device | W/L (um) | Worst gm/ID error | Corner | IC | Worst current error | Corner |
 |---|---|---|---|---|---|---|
-| sg13_lv_nmos | 0.30/0.13 | 13.11 % | ff_cold | 9.93 | 10.06 % | ff_hot |
-| sg13_lv_nmos | 0.20/0.13 | 12.43 % | ff_cold | 9.84 | 8.07 % | ff_hot |
+| sg13_lv_nmos | 0.2/0.13 | 12.43 % | ff_cold | 9.84 | 8.07 % | ff_hot |
 | sg13_lv_nmos | 1/1 | 10.60 % | sf_hot | 9.96 | 8.90 % | ss_hot |
 | sg13_lv_pmos | 0.15/0.13 | 9.56 % | ff_hot | 8.18 | 10.98 % | ff_hot |
 | sg13_lv_pmos | 1/1 | 9.73 % | ss_hot | 9.91 | 7.75 % | ff_hot |
 
-The fit window decides how close the short NMOS comes to the bar. The same sweeps, fitted again with other windows in place of IC 0.01 to 30 by a script that called `sherd fit`'s own code (2026-12-23, not kept), gave these worst gm/ID errors over all 45 fits. Eq. 1 fitted to itself shows why no window reaches zero, since the gm/ID of Eq. 1 lies up to 10.86 % above Eq. 2 near IC = 8.3 (`tests/test_fit.py`).
+The fit window decides how close the short NMOS comes to the bar. The same sweeps, fitted again with other windows in place of IC 0.01 to 30 by a script that called `sherd fit`'s own code (2026-12-23, not kept), gave these worst gm/ID errors over all 45 fits of the first-cut sizes. Eq. 1 fitted to itself shows why no window reaches zero, since the gm/ID of Eq. 1 lies up to 10.86 % above Eq. 2 near IC = 8.3 (`tests/test_fit.py`).
 
 | Fit window (IC) | Worst gm/ID error | At |
 |---|---|---|
@@ -110,58 +139,49 @@ The fit window decides how close the short NMOS comes to the bar. The same sweep
 | 0.01 to 30 (used) | 13.11 % | sg13_lv_nmos 0.30/0.13, ff_cold |
 | 0.001 to 100 | 14.75 % | sg13_lv_nmos 0.20/0.13, ff_hot |
 
-The planted fault gmid_sqrt_dropped (Eq. 2 without its square root) reads 69.97 % at the same fit and fails the check at all 45 fits in the sign-off's faults check.
+The planted fault gmid_sqrt_dropped (Eq. 2 without its square root) fails the check at every fit in the sign-off's faults check of the run `RUN`.
 
 ### Fit table
 
-The knee lies between 0.85 and 1.08 times 4 kT/q at every fit, so the weak-inversion floor of the reference text holds for the kit's devices once barrier lowering is taken apart from it. Barrier lowering itself is large. At 50 mV the threshold of the 0.13 um devices is 37 mV to 62 mV above the saturated one (23 mV to 31 mV for the long NMOS, whose pocket implants act the same way, and within 2 mV for the long PMOS). The cell sizing must take this into account for a pull-down in its linear region.
+The knee lies between 0.82 and 1.27 times 4 kT/q over all 342 fits, so the weak-inversion floor of the reference text holds for the kit's devices to within about a quarter once barrier lowering is taken apart from it. Barrier lowering itself is large. At 50 mV the threshold of the 0.13 um to 0.2 um devices is 24 mV to 68 mV (NMOS) and 13 mV to 56 mV (PMOS) above the saturated one, and the cell model takes VTH straight in VDS between the two. theta, the fall of the current above the fit window, is at most 1.28 /V.
 
-Figures from `make test` in a clean clone (`.ci/run` on two cores, 2026-12-23, with ngspice 45 and the kit's PSP models), copied from build/fit/table.md.
+Figures of the geometries that the cell draws and of the references, from the run `RUN` (ngspice 45 and the kit's PSP models), copied from build/fit/table.md, which holds all 342 fits.
 
-| Device | W/L (um) | Corner | VTH (mV) | n | I_spec (nA) | gamma (V^0.5) | 2 phiF (V) | VTH at 50 mV (mV) | Knee (mV) | 4 kT/q (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | 0.2/0.13 | tt | 427.6 | 1.266 | 476.2 | 0.221 | 0.612 | 475.7 | 99.9 | 103.5 |
-| sg13_lv_nmos | 0.2/0.13 | ss_cold | 527.6 | 1.177 | 244.4 | 0.220 | 0.806 | 565.0 | 75.1 | 80.4 |
-| sg13_lv_nmos | 0.2/0.13 | ss_hot | 436.5 | 1.132 | 515.5 | 0.217 | 0.506 | 485.6 | 119.0 | 137.2 |
-| sg13_lv_nmos | 0.2/0.13 | ff_cold | 388.3 | 1.369 | 368.9 | 0.222 | 0.664 | 432.5 | 85.0 | 80.4 |
-| sg13_lv_nmos | 0.2/0.13 | ff_hot | 294.0 | 1.267 | 743.8 | 0.216 | 0.374 | 350.7 | 129.2 | 137.2 |
-| sg13_lv_nmos | 0.2/0.13 | sf_cold | 493.3 | 1.248 | 280.6 | 0.223 | 0.767 | 533.1 | 78.5 | 80.4 |
-| sg13_lv_nmos | 0.2/0.13 | sf_hot | 400.0 | 1.178 | 575.5 | 0.218 | 0.470 | 451.8 | 122.7 | 137.2 |
-| sg13_lv_nmos | 0.2/0.13 | fs_cold | 423.5 | 1.344 | 344.3 | 0.223 | 0.696 | 466.8 | 83.1 | 80.4 |
-| sg13_lv_nmos | 0.2/0.13 | fs_hot | 328.7 | 1.246 | 690.4 | 0.218 | 0.404 | 384.2 | 127.8 | 137.2 |
-| sg13_lv_nmos | 0.3/0.13 | tt | 419.3 | 1.277 | 366.0 | 0.214 | 0.660 | 473.1 | 99.1 | 103.5 |
-| sg13_lv_nmos | 0.3/0.13 | ss_cold | 513.3 | 1.181 | 180.9 | 0.214 | 0.847 | 555.2 | 73.9 | 80.4 |
-| sg13_lv_nmos | 0.3/0.13 | ss_hot | 422.2 | 1.132 | 408.3 | 0.207 | 0.546 | 477.2 | 116.6 | 137.2 |
-| sg13_lv_nmos | 0.3/0.13 | ff_cold | 386.6 | 1.386 | 273.8 | 0.216 | 0.714 | 435.8 | 84.8 | 80.4 |
-| sg13_lv_nmos | 0.3/0.13 | ff_hot | 293.2 | 1.272 | 587.2 | 0.205 | 0.420 | 355.7 | 128.0 | 137.2 |
-| sg13_lv_nmos | 0.3/0.13 | sf_cold | 482.1 | 1.257 | 208.0 | 0.217 | 0.812 | 527.0 | 78.1 | 80.4 |
-| sg13_lv_nmos | 0.3/0.13 | sf_hot | 389.2 | 1.181 | 457.2 | 0.208 | 0.512 | 447.2 | 120.7 | 137.2 |
-| sg13_lv_nmos | 0.3/0.13 | fs_cold | 418.6 | 1.359 | 254.9 | 0.217 | 0.743 | 467.1 | 83.0 | 80.4 |
-| sg13_lv_nmos | 0.3/0.13 | fs_hot | 324.8 | 1.252 | 549.1 | 0.207 | 0.451 | 386.6 | 126.4 | 137.2 |
-| sg13_lv_nmos | 1/1 | tt | 215.5 | 1.083 | 437.5 | 0.235 | 0.776 | 242.5 | 101.6 | 103.5 |
-| sg13_lv_nmos | 1/1 | ss_cold | 314.6 | 1.073 | 363.3 | 0.242 | 0.928 | 338.9 | 78.5 | 80.4 |
-| sg13_lv_nmos | 1/1 | ss_hot | 174.5 | 1.080 | 419.4 | 0.238 | 0.640 | 205.8 | 132.1 | 137.2 |
-| sg13_lv_nmos | 1/1 | ff_cold | 220.3 | 1.090 | 412.9 | 0.230 | 0.852 | 243.4 | 80.8 | 80.4 |
-| sg13_lv_nmos | 1/1 | ff_hot | 81.8 | 1.094 | 471.5 | 0.227 | 0.563 | 111.1 | 134.8 | 137.2 |
-| sg13_lv_nmos | 1/1 | sf_cold | 290.4 | 1.079 | 376.2 | 0.239 | 0.912 | 314.5 | 79.2 | 80.4 |
-| sg13_lv_nmos | 1/1 | sf_hot | 150.6 | 1.085 | 432.6 | 0.236 | 0.622 | 181.4 | 133.0 | 137.2 |
-| sg13_lv_nmos | 1/1 | fs_cold | 243.4 | 1.089 | 402.3 | 0.233 | 0.871 | 266.9 | 80.1 | 80.4 |
-| sg13_lv_nmos | 1/1 | fs_hot | 104.4 | 1.093 | 459.4 | 0.229 | 0.579 | 134.2 | 134.4 | 137.2 |
-| sg13_lv_pmos | 0.15/0.13 | tt | 401.8 | 1.187 | 275.9 | 0.217 | 0.522 | 443.2 | 103.2 | 103.5 |
-| sg13_lv_pmos | 0.15/0.13 | ss_cold | 530.9 | 1.124 | 182.6 | 0.215 | 0.714 | 571.6 | 79.3 | 80.4 |
-| sg13_lv_pmos | 0.15/0.13 | ss_hot | 425.8 | 1.144 | 315.1 | 0.220 | 0.435 | 465.0 | 127.7 | 137.2 |
-| sg13_lv_pmos | 0.15/0.13 | ff_cold | 340.4 | 1.262 | 242.1 | 0.219 | 0.550 | 382.7 | 86.7 | 80.4 |
-| sg13_lv_pmos | 0.15/0.13 | ff_hot | 230.3 | 1.261 | 426.2 | 0.224 | 0.288 | 272.5 | 135.2 | 137.2 |
-| sg13_lv_pmos | 0.15/0.13 | sf_cold | 389.3 | 1.225 | 223.6 | 0.218 | 0.595 | 431.2 | 84.9 | 80.4 |
-| sg13_lv_pmos | 0.15/0.13 | sf_hot | 280.6 | 1.229 | 393.1 | 0.222 | 0.324 | 322.0 | 133.4 | 137.2 |
-| sg13_lv_pmos | 0.15/0.13 | fs_cold | 485.2 | 1.160 | 197.6 | 0.215 | 0.671 | 526.3 | 81.3 | 80.4 |
-| sg13_lv_pmos | 0.15/0.13 | fs_hot | 378.3 | 1.170 | 338.3 | 0.221 | 0.400 | 418.2 | 129.7 | 137.2 |
-| sg13_lv_pmos | 1/1 | tt | 331.4 | 1.082 | 131.3 | 0.354 | 0.879 | 331.1 | 104.6 | 103.5 |
-| sg13_lv_pmos | 1/1 | ss_cold | 413.1 | 1.058 | 96.2 | 0.361 | 1.067 | 413.9 | 80.0 | 80.4 |
-| sg13_lv_pmos | 1/1 | ss_hot | 311.7 | 1.107 | 171.7 | 0.362 | 0.712 | 309.9 | 141.3 | 137.2 |
-| sg13_lv_pmos | 1/1 | ff_cold | 315.4 | 1.070 | 102.6 | 0.345 | 0.973 | 316.3 | 80.9 | 80.4 |
-| sg13_lv_pmos | 1/1 | ff_hot | 213.4 | 1.118 | 190.1 | 0.348 | 0.628 | 212.1 | 142.3 | 137.2 |
-| sg13_lv_pmos | 1/1 | sf_cold | 340.5 | 1.067 | 100.6 | 0.350 | 0.999 | 341.4 | 81.1 | 80.4 |
-| sg13_lv_pmos | 1/1 | sf_hot | 238.7 | 1.115 | 185.1 | 0.352 | 0.649 | 237.3 | 141.4 | 137.2 |
-| sg13_lv_pmos | 1/1 | fs_cold | 389.5 | 1.062 | 97.7 | 0.357 | 1.044 | 390.3 | 80.6 | 80.4 |
-| sg13_lv_pmos | 1/1 | fs_hot | 287.8 | 1.110 | 175.9 | 0.359 | 0.692 | 286.2 | 140.9 | 137.2 |
+| Device | W/L (um) | Corner | VTH (mV) | n | I_spec (nA) | gamma (V^0.5) | 2 phiF (V) | VTH at 50 mV (mV) | theta (1/V) | Knee (mV) | 4 kT/q (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | 0.2/0.13 | tt | 427.6 | 1.266 | 476.2 | 0.221 | 0.612 | 475.7 | 0.289 | 99.9 | 103.5 |
+| sg13_lv_nmos | 0.2/0.13 | ss_cold | 527.6 | 1.177 | 244.4 | 0.220 | 0.806 | 565.0 | 0.036 | 75.1 | 80.4 |
+| sg13_lv_nmos | 0.2/0.13 | ss_hot | 436.5 | 1.132 | 515.5 | 0.217 | 0.506 | 485.6 | 0.669 | 119.0 | 137.2 |
+| sg13_lv_nmos | 0.2/0.13 | ff_cold | 388.3 | 1.369 | 368.9 | 0.222 | 0.664 | 432.5 | 0.000 | 85.0 | 80.4 |
+| sg13_lv_nmos | 0.2/0.13 | ff_hot | 294.0 | 1.267 | 743.8 | 0.216 | 0.374 | 350.7 | 0.530 | 129.2 | 137.2 |
+| sg13_lv_nmos | 0.2/0.13 | sf_cold | 493.3 | 1.248 | 280.6 | 0.223 | 0.767 | 533.1 | 0.008 | 78.5 | 80.4 |
+| sg13_lv_nmos | 0.2/0.13 | sf_hot | 400.0 | 1.178 | 575.5 | 0.218 | 0.470 | 451.8 | 0.624 | 122.7 | 137.2 |
+| sg13_lv_nmos | 0.2/0.13 | fs_cold | 423.5 | 1.344 | 344.3 | 0.223 | 0.696 | 466.8 | 0.000 | 83.1 | 80.4 |
+| sg13_lv_nmos | 0.2/0.13 | fs_hot | 328.7 | 1.246 | 690.4 | 0.218 | 0.404 | 384.2 | 0.554 | 127.8 | 137.2 |
+| sg13_lv_nmos | 1/1 | tt | 215.5 | 1.083 | 437.5 | 0.235 | 0.776 | 242.5 | 0.000 | 101.6 | 103.5 |
+| sg13_lv_nmos | 1/1 | ss_cold | 314.6 | 1.073 | 363.3 | 0.242 | 0.928 | 338.9 | 0.000 | 78.5 | 80.4 |
+| sg13_lv_nmos | 1/1 | ss_hot | 174.5 | 1.080 | 419.4 | 0.238 | 0.640 | 205.8 | 0.000 | 132.1 | 137.2 |
+| sg13_lv_nmos | 1/1 | ff_cold | 220.3 | 1.090 | 412.9 | 0.230 | 0.852 | 243.4 | 0.000 | 80.8 | 80.4 |
+| sg13_lv_nmos | 1/1 | ff_hot | 81.8 | 1.094 | 471.5 | 0.227 | 0.563 | 111.1 | 0.000 | 134.8 | 137.2 |
+| sg13_lv_nmos | 1/1 | sf_cold | 290.4 | 1.079 | 376.2 | 0.239 | 0.912 | 314.5 | 0.000 | 79.2 | 80.4 |
+| sg13_lv_nmos | 1/1 | sf_hot | 150.6 | 1.085 | 432.6 | 0.236 | 0.622 | 181.4 | 0.000 | 133.0 | 137.2 |
+| sg13_lv_nmos | 1/1 | fs_cold | 243.4 | 1.089 | 402.3 | 0.233 | 0.871 | 266.9 | 0.000 | 80.1 | 80.4 |
+| sg13_lv_nmos | 1/1 | fs_hot | 104.4 | 1.093 | 459.4 | 0.229 | 0.579 | 134.2 | 0.000 | 134.4 | 137.2 |
+| sg13_lv_pmos | 0.15/0.13 | tt | 401.8 | 1.187 | 275.9 | 0.217 | 0.522 | 443.2 | 0.251 | 103.2 | 103.5 |
+| sg13_lv_pmos | 0.15/0.13 | ss_cold | 530.9 | 1.124 | 182.6 | 0.215 | 0.714 | 571.6 | 0.476 | 79.3 | 80.4 |
+| sg13_lv_pmos | 0.15/0.13 | ss_hot | 425.8 | 1.144 | 315.1 | 0.220 | 0.435 | 465.0 | 0.218 | 127.7 | 137.2 |
+| sg13_lv_pmos | 0.15/0.13 | ff_cold | 340.4 | 1.262 | 242.1 | 0.219 | 0.550 | 382.7 | 0.573 | 86.7 | 80.4 |
+| sg13_lv_pmos | 0.15/0.13 | ff_hot | 230.3 | 1.261 | 426.2 | 0.224 | 0.288 | 272.5 | 0.247 | 135.2 | 137.2 |
+| sg13_lv_pmos | 0.15/0.13 | sf_cold | 389.3 | 1.225 | 223.6 | 0.218 | 0.595 | 431.2 | 0.585 | 84.9 | 80.4 |
+| sg13_lv_pmos | 0.15/0.13 | sf_hot | 280.6 | 1.229 | 393.1 | 0.222 | 0.324 | 322.0 | 0.250 | 133.4 | 137.2 |
+| sg13_lv_pmos | 0.15/0.13 | fs_cold | 485.2 | 1.160 | 197.6 | 0.215 | 0.671 | 526.3 | 0.489 | 81.3 | 80.4 |
+| sg13_lv_pmos | 0.15/0.13 | fs_hot | 378.3 | 1.170 | 338.3 | 0.221 | 0.400 | 418.2 | 0.221 | 129.7 | 137.2 |
+| sg13_lv_pmos | 1/1 | tt | 331.4 | 1.082 | 131.3 | 0.354 | 0.879 | 331.1 | 0.058 | 104.6 | 103.5 |
+| sg13_lv_pmos | 1/1 | ss_cold | 413.1 | 1.058 | 96.2 | 0.361 | 1.067 | 413.9 | 0.015 | 80.0 | 80.4 |
+| sg13_lv_pmos | 1/1 | ss_hot | 311.7 | 1.107 | 171.7 | 0.362 | 0.712 | 309.9 | 0.037 | 141.3 | 137.2 |
+| sg13_lv_pmos | 1/1 | ff_cold | 315.4 | 1.070 | 102.6 | 0.345 | 0.973 | 316.3 | 0.124 | 80.9 | 80.4 |
+| sg13_lv_pmos | 1/1 | ff_hot | 213.4 | 1.118 | 190.1 | 0.348 | 0.628 | 212.1 | 0.121 | 142.3 | 137.2 |
+| sg13_lv_pmos | 1/1 | sf_cold | 340.5 | 1.067 | 100.6 | 0.350 | 0.999 | 341.4 | 0.096 | 81.1 | 80.4 |
+| sg13_lv_pmos | 1/1 | sf_hot | 238.7 | 1.115 | 185.1 | 0.352 | 0.649 | 237.3 | 0.101 | 141.4 | 137.2 |
+| sg13_lv_pmos | 1/1 | fs_cold | 389.5 | 1.062 | 97.7 | 0.357 | 1.044 | 390.3 | 0.045 | 80.6 | 80.4 |
+| sg13_lv_pmos | 1/1 | fs_hot | 287.8 | 1.110 | 175.9 | 0.359 | 0.692 | 286.2 | 0.060 | 140.9 | 137.2 |
