@@ -16,7 +16,7 @@ POINTS = 200
 # Bisections of a node or bitline voltage over the supply (2^-24 of 1.2 V is 72 nV)
 STEPS = 24
 
-FITTED = ("w", "l", "n", "ispec", "gamma", "phi2f", "ut", "theta")
+FITTED = ("w", "l", "vth_linear", "vth", "vdd", "n", "ispec", "gamma", "phi2f", "ut", "theta")
 
 
 class CellError(Exception):
@@ -25,71 +25,55 @@ class CellError(Exception):
 
 @dataclass(frozen=True)
 class Device:
-    """Fitted devices of one model at one corner each; every field but the model and the drain levels may be a column of candidates.
+    """Fitted devices of one model at one corner each; every field but the model may be a column of candidates.
 
-    `levels` are the drain voltages of the fitted thresholds, and `thresholds` holds VTH at each.
+    vth_linear is VTH at 50 mV on the drain and vth the saturated one at vdd.
     """
     model: str
     w: object
     l: object
+    vth_linear: object
+    vth: object
+    vdd: object
     n: object
     ispec: object
     gamma: object
     phi2f: object
     ut: object
     theta: object
-    levels: tuple
-    thresholds: object
 
     @classmethod
     def from_fit(cls, fit):
         try:
             values = {name: float(fit[name]) for name in FITTED}
-            levels = tuple(float(value) for value in fit["drain_vds"])
-            thresholds = np.array([float(value) for value in fit["drain_vth"]])
             model = str(fit["model"])
-            # the end points of the table, which must read as numbers too
-            ends = [float(fit["vth_linear"]), float(fit["vth"])]
         except (KeyError, TypeError, ValueError) as error:
             raise CellError(f"a fit entry lacks a figure the cell model needs ({error!r})") from None
         where = f"the fit of {model} {fit.get('w')}/{fit.get('l')} at {fit.get('corner')}"
-        if not all(np.isfinite(list(values.values()) + ends)) or not np.all(np.isfinite(thresholds)):
+        if not all(np.isfinite(list(values.values()))):
             raise CellError(f"{where} holds a figure that is not a number")
         if min(values["w"], values["l"], values["ispec"], values["ut"], values["phi2f"]) <= 0 or values["theta"] < 0 \
-                or values["gamma"] < 0 or not ekv.N_RANGE[0] <= values["n"] <= ekv.N_RANGE[1]:
+                or values["gamma"] < 0 or values["vdd"] <= sweep.VDS_SMALL \
+                or not ekv.N_RANGE[0] <= values["n"] <= ekv.N_RANGE[1]:
             raise CellError(f"{where} holds a figure out of its range")
-        if len(levels) < 2 or len(levels) != len(thresholds) or any(b <= a for a, b in zip(levels, levels[1:])):
-            raise CellError(f"{where} has no rising set of drain levels for its thresholds")
-        return cls(model, **values, levels=levels, thresholds=thresholds)
+        return cls(model, **values)
 
     @classmethod
     def stack(cls, devices):
         models = {device.model for device in devices}
         if len(models) != 1:
             raise CellError(f"a stack holds one device model, not {sorted(models)}")
-        levels = {device.levels for device in devices}
-        if len(levels) != 1:
-            raise CellError("the devices of a stack were fitted at different drain levels")
         columns = {name: np.array([[getattr(device, name)] for device in devices]) for name in FITTED}
-        return cls(models.pop(), **columns, levels=levels.pop(),
-                   thresholds=np.array([np.ravel(device.thresholds) for device in devices]))
+        return cls(models.pop(), **columns)
 
     @property
     def sign(self):
         return sweep.SIGN[self.model]
 
     def threshold(self, vds, vbs):
-        """VTH straight in VDS between the fitted drain levels, held beyond them, and Eq. 3 for the body."""
-        table = np.asarray(self.thresholds)
-
-        def column(index):
-            return table[index] if table.ndim == 1 else table[:, index:index + 1]
-
-        vds = np.asarray(vds, dtype=float)
-        vth0 = column(0)
-        for index in range(1, len(self.levels)):
-            low, high = self.levels[index - 1], self.levels[index]
-            vth0 = vth0 + (column(index) - column(index - 1)) * np.clip((vds - low) / (high - low), 0.0, 1.0)
+        """VTH straight in VDS between the 50 mV and the saturated fit, held beyond them, and Eq. 3 for the body."""
+        share = np.clip((np.asarray(vds, dtype=float) - sweep.VDS_SMALL) / (self.vdd - sweep.VDS_SMALL), 0.0, 1.0)
+        vth0 = self.vth_linear + share * (self.vth - self.vth_linear)
         return ekv.threshold(np.minimum(vbs, 0.0), vth0, self.gamma, self.phi2f)
 
     def _forward(self, vgs, vds, vbs):

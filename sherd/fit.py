@@ -50,7 +50,6 @@ def fit_one(data):
         "gamma": body.gamma, "phi2f": body.phi2f, "body_vbs": body.vbs, "body_vth": body.vth,
         "body_miss": body.miss,
         "vth_linear": vth_linear, "dibl": (vth_linear - main.vth) / (vdd - sweep.VDS_SMALL), "theta": theta,
-        "drain_vds": [sweep.VDS_SMALL, vdd], "drain_vth": [vth_linear, main.vth],
         "knee_vgs": gate, "knee_ic": weak_ic, "knee": knee, "floor": 4 * ut,
         "vret": run.corner.vret,
         "hold": [[*bias, drawn] for bias, drawn in sorted(data.hold.items())],

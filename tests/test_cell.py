@@ -9,9 +9,8 @@ from sherd import cell, ekv, size, snm, sweep
 from test_benches import run_bench
 
 UT = ekv.thermal_voltage(27)
-LEVELS = (sweep.VDS_SMALL, 1.2)
-NMOS = cell.Device("sg13_lv_nmos", 0.2, 0.13, 1.3, 400e-9, 0.2, 0.8, UT, 0.0, LEVELS, np.array([0.44, 0.40]))
-PMOS = cell.Device("sg13_lv_pmos", 0.15, 0.13, 1.35, 120e-9, 0.2, 0.8, UT, 0.0, LEVELS, np.array([0.42, 0.38]))
+NMOS = cell.Device("sg13_lv_nmos", 0.2, 0.13, 0.44, 0.40, 1.2, 1.3, 400e-9, 0.2, 0.8, UT, 0.0)
+PMOS = cell.Device("sg13_lv_pmos", 0.15, 0.13, 0.42, 0.38, 1.2, 1.35, 120e-9, 0.2, 0.8, UT, 0.0)
 
 
 def cells(*triples):
@@ -22,7 +21,7 @@ def cells(*triples):
 # Device currents
 
 def test_current_is_eq1_by_hand():
-    flat = dataclasses.replace(NMOS, thresholds=np.array([0.40, 0.40]))
+    flat = dataclasses.replace(NMOS, vth_linear=0.40)
     expected = ekv.current(0.6, 0.3, 0.40, 1.3, 400e-9, 0.2 / 0.13, UT)
     assert flat.into_drain(0.6, 0.3, 0.0, 0.0) == pytest.approx(expected, rel=1e-12)
 
@@ -37,7 +36,7 @@ def test_threshold_runs_from_the_linear_to_the_saturated_fit():
 
 
 def test_stacked_thresholds_stay_with_their_rows():
-    other = dataclasses.replace(NMOS, thresholds=np.array([0.34, 0.30]))
+    other = dataclasses.replace(NMOS, vth_linear=0.34, vth=0.30)
     stack = cell.Device.stack([NMOS, other])
     assert stack.threshold(np.array([[0.625], [0.625]]), 0.0) == pytest.approx(np.array([[0.42], [0.32]]))
 

@@ -170,7 +170,7 @@ def damaged(fitted, folder, change):
     (lambda entry: entry.__setitem__("theta", float("nan")), "not a number"),
     (lambda entry: entry.__setitem__("n", 2.5), "out of its range"),
     (lambda entry: entry.__setitem__("vth", "abc"), "lacks a figure"),
-    (lambda entry: entry.__setitem__("drain_vth", ["abc", 0.4]), "lacks a figure"),
+    (lambda entry: entry.__setitem__("vth_linear", float("inf")), "not a number"),
     (lambda entry: entry.__setitem__("temp", 85.0), "was made at"),
     (lambda entry: entry.__setitem__("process", "ss"), "was made at"),
     (lambda entry: entry.__setitem__("vdd", 1.1), "was made at"),

@@ -23,7 +23,7 @@ The pitch is 3.86 um by 1.895 um, or 7.31 um². This misses the stretch goal of 
 
 ### Results
 
-Every figure below is from the netlist extracted with R and C (`parasitics = "rc"`) in the run `RUN`. Rows at the retention level run with the cell supply at 0.5 V.
+Every figure below is from the netlist extracted with R and C (`parasitics = "rc"`) in the `.ci/run` of commit ec605ad in a clean clone on two cores (2026-12-24). Rows at the retention level run with the cell supply at 0.5 V.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
@@ -50,7 +50,7 @@ The four N-curve figures are stretch rows with no limit. SVNM and SINM are the v
 
 ![Read and hold butterflies and the read N-curve at the worst corner of each](cell_worst.png)
 
-The plot is drawn by `doc/cell_plots.py` from the curves of the same run.
+The plot is drawn by `doc/cell_plots.py` from the curves of the same figures, left by `signoff run signoff/sherd.toml` in the checkout on 2026-12-24, whose values.csv equals that of the clean clone.
 
 The leakage row is given at tt only. The same bench on the schematic at the hot corners (`signoff sim signoff/sherd.toml leakage --schematic --at vdd=0.5 --corner C`, not a sign-off) reads more than the tt limit at one of them, which matters for the retention current of a large array. The cell model's leakage, which comes from swept terminal currents, agrees with each of these to 0.02 %.
 
@@ -84,7 +84,7 @@ The SNM code agrees with a rotated-axes construction done inside ngspice to with
 
 ## Cell sizing
 
-`sherd size cell` scores every candidate of `design/search.toml` (1296 of them: PD 0.15 um to 0.4 um wide, AX 0.15 um to 0.3 um, PU 0.15 um and 0.2 um, each at L = 0.13, 0.15 and 0.2 um) with a Python model of the cell at all nine corners, and takes about half a minute on two cores. Each storage node is solved by bisection on its current balance, with the drain current I_spec W/L (IC_f - IC_r) of the fit, VTH straight in VDS between the fits at 50 mV and 1.2 V, Eq. 3 for the access device's body, and the fitted fall of the current above IC = 30. The butterflies go through the same SNM code as the benches, the write margin is the lowest bitline that still holds Q at 1, and the leakage adds up the swept hold currents of the six devices. A candidate must meet every bitcell row at its worst corner with a 15 % guard band (read SNM 115 mV, write margin 230 mV, hold SNM 57.5 mV, leakage 0.85 nA). Of those, the lowest leakage wins, with leakages within 1 % taken as equal and then the smaller drawn area winning. The mismatch and stretch rows are left to the sign-off.
+`sherd size cell` scores every candidate of `design/search.toml` (1296 of them: PD 0.15 um to 0.4 um wide, AX 0.15 um to 0.3 um, PU 0.15 um and 0.2 um, each at L = 0.13, 0.15 and 0.2 um) with a Python model of the cell at all nine corners, in 40 s on two cores in the same run. Each storage node is solved by bisection on its current balance, with the drain current I_spec W/L (IC_f - IC_r) of the fit, VTH straight in VDS between the fits at 50 mV and 1.2 V, Eq. 3 for the access device's body, and the fitted fall of the current above IC = 30. The butterflies go through the same SNM code as the benches, the write margin is the lowest bitline that still holds Q at 1, and the leakage adds up the swept hold currents of the six devices. A candidate must meet every bitcell row at its worst corner with a 15 % guard band (read SNM 115 mV, write margin 230 mV, hold SNM 57.5 mV, leakage 0.85 nA). Of those, the lowest leakage wins, with leakages within 1 % taken as equal and then the smaller drawn area winning. The mismatch and stretch rows are left to the sign-off.
 
 `sherd confirm` then runs the benches on the schematic of the chosen sizes at every corner. The model's worst errors against them, from `doc/confirm.md`, are below. The read SNM runs high because the model's current is 12 % to 24 % high in the linear region at VDS = 0.1 V to 0.5 V, where the pull-down sits during a read, so at ff_hot the model's error passes the guard band and the bench decides (review case CELL-1). The N-curve currents run high for the same reason.
 
@@ -120,7 +120,7 @@ Voltages are taken in each device's own sense, so the PMOS figures are magnitude
 
 ### Check
 
-The check passes at all 342 fits of the run `RUN`. Over all of them the worst gm/ID error is 13.11 % (sg13_lv_nmos 0.3/0.13, ff_cold, IC 9.93) and the worst current error is 12.54 % (sg13_lv_nmos 0.6/0.15, fs_hot, VBS = -0.8 V). The worst errors of the geometries that the cell draws, and of the references, are given below. Every worst gm/ID error lies near IC = 10, where Eq. 2 falls below the simulated gm/ID.
+The check passes at all 342 fits of the `.ci/run` of commit ec605ad in a clean clone on two cores (2026-12-24). Over all of them the worst gm/ID error is 13.11 % (sg13_lv_nmos 0.3/0.13, ff_cold, IC 9.93) and the worst current error is 12.54 % (sg13_lv_nmos 0.6/0.15, fs_hot, VBS = -0.8 V). The worst errors of the geometries that the cell draws, and of the references, are given below. Every worst gm/ID error lies near IC = 10, where Eq. 2 falls below the simulated gm/ID.
 
 | Device | W/L (um) | Worst gm/ID error | Corner | IC | Worst current error | Corner |
 |---|---|---|---|---|---|---|
@@ -139,13 +139,13 @@ The fit window decides how close the short NMOS comes to the bar. The same sweep
 | 0.01 to 30 (used) | 13.11 % | sg13_lv_nmos 0.30/0.13, ff_cold |
 | 0.001 to 100 | 14.75 % | sg13_lv_nmos 0.20/0.13, ff_hot |
 
-The planted fault gmid_sqrt_dropped (Eq. 2 without its square root) fails the check at every fit in the sign-off's faults check of the run `RUN`.
+The planted fault gmid_sqrt_dropped (Eq. 2 without its square root) reads 70.02 % at worst (sg13_lv_nmos 0.4/0.13, ff_cold) and fails the check at all 342 fits in the sign-off's faults check of the same run.
 
 ### Fit table
 
 The knee lies between 0.82 and 1.27 times 4 kT/q over all 342 fits, so the weak-inversion floor of the reference text holds for the kit's devices to within about a quarter once barrier lowering is taken apart from it. Barrier lowering itself is large. At 50 mV the threshold of the 0.13 um to 0.2 um devices is 24 mV to 68 mV (NMOS) and 13 mV to 56 mV (PMOS) above the saturated one, and the cell model takes VTH straight in VDS between the two. theta, the fall of the current above the fit window, is at most 1.28 /V.
 
-Figures of the geometries that the cell draws and of the references, from the run `RUN` (ngspice 45 and the kit's PSP models), copied from build/fit/table.md, which holds all 342 fits.
+Figures of the geometries that the cell draws and of the references, from the same run (ngspice 45 and the kit's PSP models), copied from build/fit/table.md, which holds all 342 fits.
 
 | Device | W/L (um) | Corner | VTH (mV) | n | I_spec (nA) | gamma (V^0.5) | 2 phiF (V) | VTH at 50 mV (mV) | theta (1/V) | Knee (mV) | 4 kT/q (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
