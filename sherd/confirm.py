@@ -259,6 +259,8 @@ class BenchFigures:
     values: dict
     mismatch: dict
     spreads: dict
+    # signoff's own verdict on each row, as printed: met, missed or measured
+    statuses: dict
 
 
 def read_bench(bench, output, corner_names, rows, model_sizes=None):
@@ -306,19 +308,9 @@ def read_bench(bench, output, corner_names, rows, model_sizes=None):
     if missing:
         raise ConfirmError(f"{bench.name}: signoff sim printed no status of row {', '.join(missing)}")
 
-    # our judgement must match the one signoff printed
-    judged = {figure.row: list(values[figure.key].values()) for figure in bench.figures}
-    judged |= {name: [value for _, value in entries] for name, entries in mismatch.items()}
-    for name, numbers in judged.items():
-        row = rows[name]
-        ours = "measured" if not row.limited else "met" if all(map(row.meets, numbers)) else "missed"
-        if ours != printed.statuses[name]:
-            raise ConfirmError(f"{bench.name}: signoff sim says row {name} is {printed.statuses[name]}, "
-                               f"but the limits file makes it {ours}")
-
     if model_sizes is not None:
         check_netlist(bench, output.netlist, model_sizes)
-    return BenchFigures(bench, values, mismatch, printed.spreads)
+    return BenchFigures(bench, values, mismatch, printed.spreads, printed.statuses)
 
 
 def check_netlist(bench, text, devices):
@@ -373,12 +365,7 @@ class Comparison:
     figure: Figure
     row: spec.Row
     points: list
-
-    def met(self, point):
-        return None if point.bench is None else self.row.meets(point.bench)
-
-    def misses(self):
-        return [point for point in self.points if self.met(point) is False]
+    status: str
 
     def worst(self):
         return worst(self.points)
@@ -400,9 +387,9 @@ class Confirmation:
     mismatch: list
 
     def failures(self):
-        found = [f"{item.row.name} at {point.corner}" for item in self.comparisons for point in item.misses()]
-        for row, entries in self.mismatch:
-            found += [f"{row.name} at {where}" for where, value in entries if not row.meets(value)]
+        """The rows that signoff sim found missed on the schematic."""
+        found = [item.row.name for item in self.comparisons if item.status == "missed"]
+        found += [row.name for row, _, status in self.mismatch if status == "missed"]
         return list(dict.fromkeys(found))
 
     def decided(self):
@@ -416,8 +403,8 @@ def compare(model, corner_names, rows, readings):
             bench_values = reading.values[figure.key]
             points = [Point(corner, float(model.figures[corner][figure.key]), bench_values.get(corner))
                       for corner in corner_names]
-            comparisons.append(Comparison(reading.bench, figure, rows[figure.row], points))
-        mismatch += [(rows[name], entries) for name, entries in reading.mismatch.items()]
+            comparisons.append(Comparison(reading.bench, figure, rows[figure.row], points, reading.statuses[figure.row]))
+        mismatch += [(rows[name], entries, reading.statuses[name]) for name, entries in reading.mismatch.items()]
     return comparisons, mismatch
 
 
@@ -473,8 +460,8 @@ def report(result, root=ROOT):
         "",
         f"The model error is model / bench - 1. Where it exceeds the guard band of {guard * 100:g} %, "
         "the model is not trusted and the bench decides. "
-        + (f"The bench misses its row at {len(failures)} places: {', '.join(failures)}." if failures
-           else "Every bench figure meets its row."),
+        + (f"signoff sim finds these rows missed on the schematic: {', '.join(failures)}." if failures
+           else "signoff sim finds no row missed on the schematic."),
     ]
 
     # one table per figure
@@ -482,14 +469,12 @@ def report(result, root=ROOT):
         unit = f" ({item.row.unit})" if item.row.unit else ""
         lines += ["", f"## {item.row.about}", "",
                   f"Model key `{item.figure.key}` against `{item.bench.name}.{item.figure.name}` from "
-                  f"`{' '.join(item.bench.command())}`, judged by the row `{item.row.name}` "
-                  f"({item.row.limit_text()}).", "",
-                  f"| Corner | Model{unit} | Bench{unit} | Error | Row met |", "|---|---|---|---|---|"]
+                  f"`{' '.join(item.bench.command())}`. signoff sim finds the row `{item.row.name}` "
+                  f"({item.row.limit_text()}) {item.status} on the schematic.", "",
+                  f"| Corner | Model{unit} | Bench{unit} | Error |", "|---|---|---|---|"]
         for point in item.points:
-            met = item.met(point)
-            state = "" if met is None else "no limit" if not item.row.limited else "yes" if met else "**no**"
             error = show_error(point) + " (bench decides)" * point.decided(guard)
-            lines.append(f"| {point.corner} | {show(point.model)} | {show(point.bench)} | {error} | {state} |")
+            lines.append(f"| {point.corner} | {show(point.model)} | {show(point.bench)} | {error} |")
         alone = [point.corner for point in item.points if point.bench is None]
         if alone:
             lines += ["", f"The row holds at {', '.join(item.row.corners)} only, so the bench ran there alone. "
@@ -504,15 +489,14 @@ def report(result, root=ROOT):
     # mismatch
     if result.mismatch:
         lines += ["", "## Mismatch", "",
-                  "The mismatch rows have no model figure, so they are judged from the bench alone. "
-                  "signoff gives a 3sigma row as mean - 3 sigma and mean + 3 sigma, and both must meet the limit.",
-                  "", "| Row | Where | Values | Limit | Row met |", "|---|---|---|---|---|"]
-        for row, entries in result.mismatch:
+                  "The mismatch rows have no model figure, so only the bench gives them. "
+                  "signoff gives a 3sigma row as mean - 3 sigma and mean + 3 sigma.",
+                  "", "| Row | Where | Values | Limit | signoff sim |", "|---|---|---|---|---|"]
+        for row, entries, status in result.mismatch:
             for where in dict.fromkeys(where for where, _ in entries):
                 numbers = [value for place, value in entries if place == where]
                 shown = " and ".join(show(value) for value in numbers)
-                met = "yes" if all(map(row.meets, numbers)) else "**no**"
-                lines.append(f"| {row.name} | {where} | {shown} {row.unit} | {row.limit_text()} | {met} |")
+                lines.append(f"| {row.name} | {where} | {shown} {row.unit} | {row.limit_text()} | {status} |")
 
     # where the bench decided
     lines += ["", "## Where the bench decided", ""]

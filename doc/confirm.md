@@ -3,137 +3,137 @@
 
 The EKV cell model sized sherd_bitcell with a pull-down of 0.20/0.13 um, an access device of 0.20/0.13 um and a pull-up of 0.15/0.13 um (W/L). The bench figures were made on the schematic of these sizes by `signoff sim signoff/sherd.toml BENCH --schematic`, run for one bench after another, and each section below gives its own command.
 
-The model error is model / bench - 1. Where it exceeds the guard band of 15 %, the model is not trusted and the bench decides. Every bench figure meets its row.
+The model error is model / bench - 1. Where it exceeds the guard band of 15 %, the model is not trusted and the bench decides. signoff sim finds no row missed on the schematic.
 
 ## Read SNM at 1.2 V
 
-Model key `read_snm_mv` against `butterfly_read.snm_mv` from `signoff sim signoff/sherd.toml butterfly_read --schematic`, judged by the row `read_snm` (at least 100 mV).
+Model key `read_snm_mv` against `butterfly_read.snm_mv` from `signoff sim signoff/sherd.toml butterfly_read --schematic`. signoff sim finds the row `read_snm` (at least 100 mV) met on the schematic.
 
-| Corner | Model (mV) | Bench (mV) | Error | Row met |
-|---|---|---|---|---|
-| tt | 237.45 | 218.5 | +8.7 % | yes |
-| ss_cold | 267.4 | 252.13 | +6.1 % | yes |
-| ss_hot | 227.05 | 211.2 | +7.5 % | yes |
-| ff_cold | 239.81 | 217.51 | +10.3 % | yes |
-| ff_hot | 187.29 | 160.68 | +16.6 % (bench decides) | yes |
-| sf_cold | 279.25 | 263.95 | +5.8 % | yes |
-| sf_hot | 236.84 | 218.47 | +8.4 % | yes |
-| fs_cold | 229.34 | 207.77 | +10.4 % | yes |
-| fs_hot | 176.55 | 153.6 | +14.9 % | yes |
+| Corner | Model (mV) | Bench (mV) | Error |
+|---|---|---|---|
+| tt | 237.45 | 218.5 | +8.7 % |
+| ss_cold | 267.4 | 252.13 | +6.1 % |
+| ss_hot | 227.05 | 211.2 | +7.5 % |
+| ff_cold | 239.81 | 217.51 | +10.3 % |
+| ff_hot | 187.29 | 160.68 | +16.6 % (bench decides) |
+| sf_cold | 279.25 | 263.95 | +5.8 % |
+| sf_hot | 236.84 | 218.47 | +8.4 % |
+| fs_cold | 229.34 | 207.77 | +10.4 % |
+| fs_hot | 176.55 | 153.6 | +14.9 % |
 
 ## Write margin by bitline sweep
 
-Model key `write_margin_mv` against `write_sweep.margin_mv` from `signoff sim signoff/sherd.toml write_sweep --schematic`, judged by the row `write_margin` (at least 200 mV).
+Model key `write_margin_mv` against `write_sweep.margin_mv` from `signoff sim signoff/sherd.toml write_sweep --schematic`. signoff sim finds the row `write_margin` (at least 200 mV) met on the schematic.
 
-| Corner | Model (mV) | Bench (mV) | Error | Row met |
-|---|---|---|---|---|
-| tt | 381.91 | 393.72 | -3.0 % | yes |
-| ss_cold | 336.52 | 349.35 | -3.7 % | yes |
-| ss_hot | 396.4 | 407.88 | -2.8 % | yes |
-| ff_cold | 376.7 | 387.66 | -2.8 % | yes |
-| ff_hot | 439.96 | 453.96 | -3.1 % | yes |
-| sf_cold | 298.3 | 311.46 | -4.2 % | yes |
-| sf_hot | 355.28 | 366.12 | -3.0 % | yes |
-| fs_cold | 411.51 | 424.92 | -3.2 % | yes |
-| fs_hot | 477.38 | 492.12 | -3.0 % | yes |
+| Corner | Model (mV) | Bench (mV) | Error |
+|---|---|---|---|
+| tt | 381.91 | 393.72 | -3.0 % |
+| ss_cold | 336.52 | 349.35 | -3.7 % |
+| ss_hot | 396.4 | 407.88 | -2.8 % |
+| ff_cold | 376.7 | 387.66 | -2.8 % |
+| ff_hot | 439.96 | 453.96 | -3.1 % |
+| sf_cold | 298.3 | 311.46 | -4.2 % |
+| sf_hot | 355.28 | 366.12 | -3.0 % |
+| fs_cold | 411.51 | 424.92 | -3.2 % |
+| fs_hot | 477.38 | 492.12 | -3.0 % |
 
 ## Hold SNM at 0.5 V retention
 
-Model key `hold_snm_mv` against `butterfly_hold.snm_mv` from `signoff sim signoff/sherd.toml butterfly_hold --schematic --at vdd=0.5`, judged by the row `hold_snm` (at least 50 mV).
+Model key `hold_snm_mv` against `butterfly_hold.snm_mv` from `signoff sim signoff/sherd.toml butterfly_hold --schematic --at vdd=0.5`. signoff sim finds the row `hold_snm` (at least 50 mV) met on the schematic.
 
-| Corner | Model (mV) | Bench (mV) | Error | Row met |
-|---|---|---|---|---|
-| tt | 212.9 | 209.59 | +1.6 % | yes |
-| ss_cold | 217.17 | 216.35 | +0.4 % | yes |
-| ss_hot | 204.92 | 201.35 | +1.8 % | yes |
-| ff_cold | 217.46 | 215.18 | +1.1 % | yes |
-| ff_hot | 192.28 | 190.86 | +0.7 % | yes |
-| sf_cold | 197.86 | 196.07 | +0.9 % | yes |
-| sf_hot | 181.2 | 181.59 | -0.2 % | yes |
-| fs_cold | 184.4 | 183.71 | +0.4 % | yes |
-| fs_hot | 185.33 | 180.49 | +2.7 % | yes |
+| Corner | Model (mV) | Bench (mV) | Error |
+|---|---|---|---|
+| tt | 212.9 | 209.59 | +1.6 % |
+| ss_cold | 217.17 | 216.35 | +0.4 % |
+| ss_hot | 204.92 | 201.35 | +1.8 % |
+| ff_cold | 217.46 | 215.18 | +1.1 % |
+| ff_hot | 192.28 | 190.86 | +0.7 % |
+| sf_cold | 197.86 | 196.07 | +0.9 % |
+| sf_hot | 181.2 | 181.59 | -0.2 % |
+| fs_cold | 184.4 | 183.71 | +0.4 % |
+| fs_hot | 185.33 | 180.49 | +2.7 % |
 
 ## Cell leakage at 0.5 V, tt, 27 C
 
-Model key `leakage_na` against `leakage.cell_na` from `signoff sim signoff/sherd.toml leakage --schematic --at vdd=0.5`, judged by the row `cell_leakage` (at most 1 nA).
+Model key `leakage_na` against `leakage.cell_na` from `signoff sim signoff/sherd.toml leakage --schematic --at vdd=0.5`. signoff sim finds the row `cell_leakage` (at most 1 nA) met on the schematic.
 
-| Corner | Model (nA) | Bench (nA) | Error | Row met |
-|---|---|---|---|---|
-| tt | 0.0056769 | 0.0056769 | -0.0 % | yes |
-| ss_cold | 2.3226e-05 |  |  |  |
-| ss_hot | 0.047607 |  |  |  |
-| ff_cold | 0.0021777 |  |  |  |
-| ff_hot | 3.7996 |  |  |  |
-| sf_cold | 0.00022203 |  |  |  |
-| sf_hot | 0.59839 |  |  |  |
-| fs_cold | 0.00035166 |  |  |  |
-| fs_hot | 0.92558 |  |  |  |
+| Corner | Model (nA) | Bench (nA) | Error |
+|---|---|---|---|
+| tt | 0.0056769 | 0.0056769 | -0.0 % |
+| ss_cold | 2.3226e-05 |  |  |
+| ss_hot | 0.047607 |  |  |
+| ff_cold | 0.0021777 |  |  |
+| ff_hot | 3.7996 |  |  |
+| sf_cold | 0.00022203 |  |  |
+| sf_hot | 0.59839 |  |  |
+| fs_cold | 0.00035166 |  |  |
+| fs_hot | 0.92558 |  |  |
 
 The row holds at tt only, so the bench ran there alone. At ss_cold, ss_hot, ff_cold, ff_hot, sf_cold, sf_hot, fs_cold, fs_hot the table gives the model alone.
 
 ## N-curve static voltage noise margin at 1.2 V
 
-Model key `svnm_mv` against `ncurve.svnm_mv` from `signoff sim signoff/sherd.toml ncurve --schematic`, judged by the row `ncurve_svnm` (no limit).
+Model key `svnm_mv` against `ncurve.svnm_mv` from `signoff sim signoff/sherd.toml ncurve --schematic`. signoff sim finds the row `ncurve_svnm` (no limit) measured on the schematic.
 
-| Corner | Model (mV) | Bench (mV) | Error | Row met |
-|---|---|---|---|---|
-| tt | 408.76 | 404.97 | +0.9 % | no limit |
-| ss_cold | 417.84 | 425.52 | -1.8 % | no limit |
-| ss_hot | 395.5 | 402.18 | -1.7 % | no limit |
-| ff_cold | 418.68 | 402.95 | +3.9 % | no limit |
-| ff_hot | 388.94 | 369.18 | +5.4 % | no limit |
-| sf_cold | 455.9 | 458.03 | -0.5 % | no limit |
-| sf_hot | 422.37 | 423.42 | -0.2 % | no limit |
-| fs_cold | 395.33 | 386.19 | +2.4 % | no limit |
-| fs_hot | 369.97 | 357.69 | +3.4 % | no limit |
+| Corner | Model (mV) | Bench (mV) | Error |
+|---|---|---|---|
+| tt | 408.76 | 404.97 | +0.9 % |
+| ss_cold | 417.84 | 425.52 | -1.8 % |
+| ss_hot | 395.5 | 402.18 | -1.7 % |
+| ff_cold | 418.68 | 402.95 | +3.9 % |
+| ff_hot | 388.94 | 369.18 | +5.4 % |
+| sf_cold | 455.9 | 458.03 | -0.5 % |
+| sf_hot | 422.37 | 423.42 | -0.2 % |
+| fs_cold | 395.33 | 386.19 | +2.4 % |
+| fs_hot | 369.97 | 357.69 | +3.4 % |
 
 ## N-curve static current noise margin at 1.2 V
 
-Model key `sinm_ua` against `ncurve.sinm_ua` from `signoff sim signoff/sherd.toml ncurve --schematic`, judged by the row `ncurve_sinm` (no limit).
+Model key `sinm_ua` against `ncurve.sinm_ua` from `signoff sim signoff/sherd.toml ncurve --schematic`. signoff sim finds the row `ncurve_sinm` (no limit) measured on the schematic.
 
-| Corner | Model (uA) | Bench (uA) | Error | Row met |
-|---|---|---|---|---|
-| tt | 71.111 | 60.07 | +18.4 % (bench decides) | no limit |
-| ss_cold | 67.046 | 56.73 | +18.2 % (bench decides) | no limit |
-| ss_hot | 47.35 | 42.09 | +12.5 % | no limit |
-| ff_cold | 94.825 | 76.69 | +23.6 % (bench decides) | no limit |
-| ff_hot | 59.188 | 46.96 | +26.0 % (bench decides) | no limit |
-| sf_cold | 75.608 | 63.58 | +18.9 % (bench decides) | no limit |
-| sf_hot | 53.253 | 46.58 | +14.3 % | no limit |
-| fs_cold | 85.495 | 69.28 | +23.4 % (bench decides) | no limit |
-| fs_hot | 52.264 | 42.61 | +22.7 % (bench decides) | no limit |
+| Corner | Model (uA) | Bench (uA) | Error |
+|---|---|---|---|
+| tt | 71.111 | 60.07 | +18.4 % (bench decides) |
+| ss_cold | 67.046 | 56.73 | +18.2 % (bench decides) |
+| ss_hot | 47.35 | 42.09 | +12.5 % |
+| ff_cold | 94.825 | 76.69 | +23.6 % (bench decides) |
+| ff_hot | 59.188 | 46.96 | +26.0 % (bench decides) |
+| sf_cold | 75.608 | 63.58 | +18.9 % (bench decides) |
+| sf_hot | 53.253 | 46.58 | +14.3 % |
+| fs_cold | 85.495 | 69.28 | +23.4 % (bench decides) |
+| fs_hot | 52.264 | 42.61 | +22.7 % (bench decides) |
 
 ## N-curve write-trip voltage at 1.2 V
 
-Model key `wtv_mv` against `ncurve.wtv_mv` from `signoff sim signoff/sherd.toml ncurve --schematic`, judged by the row `ncurve_wtv` (no limit).
+Model key `wtv_mv` against `ncurve.wtv_mv` from `signoff sim signoff/sherd.toml ncurve --schematic`. signoff sim finds the row `ncurve_wtv` (no limit) measured on the schematic.
 
-| Corner | Model (mV) | Bench (mV) | Error | Row met |
-|---|---|---|---|---|
-| tt | 597.85 | 596.85 | +0.2 % | no limit |
-| ss_cold | 606.58 | 607.2 | -0.1 % | no limit |
-| ss_hot | 603.32 | 602.57 | +0.1 % | no limit |
-| ff_cold | 586.3 | 585.39 | +0.2 % | no limit |
-| ff_hot | 586.1 | 582.94 | +0.5 % | no limit |
-| sf_cold | 565.12 | 565.37 | -0.0 % | no limit |
-| sf_hot | 571.37 | 570.31 | +0.2 % | no limit |
-| fs_cold | 615.97 | 615.23 | +0.1 % | no limit |
-| fs_hot | 611.82 | 610.01 | +0.3 % | no limit |
+| Corner | Model (mV) | Bench (mV) | Error |
+|---|---|---|---|
+| tt | 597.85 | 596.85 | +0.2 % |
+| ss_cold | 606.58 | 607.2 | -0.1 % |
+| ss_hot | 603.32 | 602.57 | +0.1 % |
+| ff_cold | 586.3 | 585.39 | +0.2 % |
+| ff_hot | 586.1 | 582.94 | +0.5 % |
+| sf_cold | 565.12 | 565.37 | -0.0 % |
+| sf_hot | 571.37 | 570.31 | +0.2 % |
+| fs_cold | 615.97 | 615.23 | +0.1 % |
+| fs_hot | 611.82 | 610.01 | +0.3 % |
 
 ## N-curve write-trip current at 1.2 V
 
-Model key `wti_ua` against `ncurve.wti_ua` from `signoff sim signoff/sherd.toml ncurve --schematic`, judged by the row `ncurve_wti` (no limit).
+Model key `wti_ua` against `ncurve.wti_ua` from `signoff sim signoff/sherd.toml ncurve --schematic`. signoff sim finds the row `ncurve_wti` (no limit) measured on the schematic.
 
-| Corner | Model (uA) | Bench (uA) | Error | Row met |
-|---|---|---|---|---|
-| tt | 17.048 | 13.88 | +22.8 % (bench decides) | no limit |
-| ss_cold | 13.122 | 10.8 | +21.5 % (bench decides) | no limit |
-| ss_hot | 10.927 | 9.01 | +21.3 % (bench decides) | no limit |
-| ff_cold | 24.826 | 20.66 | +20.2 % (bench decides) | no limit |
-| ff_hot | 20.409 | 16.02 | +27.4 % (bench decides) | no limit |
-| sf_cold | 21.466 | 18.17 | +18.1 % (bench decides) | no limit |
-| sf_hot | 18.23 | 15.05 | +21.1 % (bench decides) | no limit |
-| fs_cold | 15.418 | 12.35 | +24.8 % (bench decides) | no limit |
-| fs_hot | 12.54 | 9.88 | +26.9 % (bench decides) | no limit |
+| Corner | Model (uA) | Bench (uA) | Error |
+|---|---|---|---|
+| tt | 17.048 | 13.88 | +22.8 % (bench decides) |
+| ss_cold | 13.122 | 10.8 | +21.5 % (bench decides) |
+| ss_hot | 10.927 | 9.01 | +21.3 % (bench decides) |
+| ff_cold | 24.826 | 20.66 | +20.2 % (bench decides) |
+| ff_hot | 20.409 | 16.02 | +27.4 % (bench decides) |
+| sf_cold | 21.466 | 18.17 | +18.1 % (bench decides) |
+| sf_hot | 18.23 | 15.05 | +21.1 % (bench decides) |
+| fs_cold | 15.418 | 12.35 | +24.8 % (bench decides) |
+| fs_hot | 12.54 | 9.88 | +26.9 % (bench decides) |
 
 ## Worst model error
 
@@ -150,11 +150,11 @@ Model key `wti_ua` against `ncurve.wti_ua` from `signoff sim signoff/sherd.toml 
 
 ## Mismatch
 
-The mismatch rows have no model figure, so they are judged from the bench alone. signoff gives a 3sigma row as mean - 3 sigma and mean + 3 sigma, and both must meet the limit.
+The mismatch rows have no model figure, so only the bench gives them. signoff gives a 3sigma row as mean - 3 sigma and mean + 3 sigma.
 
-| Row | Where | Values | Limit | Row met |
+| Row | Where | Values | Limit | signoff sim |
 |---|---|---|---|---|
-| hold_snm_mc | tt vdd=0.5, 3sigma of 40 samples | 181.54 and 219.31 mV | at least 20 mV | yes |
+| hold_snm_mc | tt vdd=0.5, 3sigma of 40 samples | 181.54 and 219.31 mV | at least 20 mV | met |
 
 ## Where the bench decided
 
