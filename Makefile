@@ -13,7 +13,7 @@ FIT_SOURCES := sherd/ekv.py sherd/fit.py
 # Runs a recipe line and prints its wall time, for the CI log.
 timed = @start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv views netlists layouts commit-netlists sweeps fit fit-check size confirm signoff test unit clean
+.PHONY: all venv views netlists layouts rules commit-netlists sweeps fit fit-check size confirm signoff test unit clean
 
 # Sizing first, then the views of the new sizes, their confirmation and the sign-off
 all:
@@ -40,6 +40,12 @@ netlists: $(VENV)/stamp
 layouts: $(VENV)/stamp
 	@mkdir -p build/gds
 	$(foreach cell,$(CELLS),$(PY) $(LAYOUT_$(cell)) --out build/gds/$(cell).gds &&) true
+
+# Our own LU.b and wide-metal spacing measurement, beside the kit's deck in sign-off
+rules: $(VENV)/stamp
+	@gds=$$(find build/gds -name '*.gds' 2>/dev/null | sort); \
+	if [ -z "$$gds" ]; then echo "rules: no GDS under build/gds" >&2; exit 1; fi; \
+	$(PY) rules/check.py $$gds
 
 commit-netlists: netlists
 	cp $(NETLISTS) netlists/
@@ -81,6 +87,7 @@ unit: $(VENV)/stamp
 test:
 	$(call timed,venv,$(MAKE) --no-print-directory venv)
 	$(call timed,views,$(MAKE) --no-print-directory views)
+	$(call timed,rules,$(MAKE) --no-print-directory rules)
 	$(call timed,unit tests,$(MAKE) --no-print-directory unit)
 	$(call timed,sweeps and fit,$(MAKE) --no-print-directory fit)
 	$(call timed,fit check,$(MAKE) --no-print-directory fit-check)
