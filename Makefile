@@ -20,6 +20,7 @@ all:
 	$(MAKE) --no-print-directory fit-check
 	$(MAKE) --no-print-directory size
 	$(MAKE) --no-print-directory commit-netlists layouts
+	$(MAKE) --no-print-directory rules
 	$(MAKE) --no-print-directory confirm
 	$(MAKE) --no-print-directory signoff
 

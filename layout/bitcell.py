@@ -11,30 +11,40 @@ sys.path[:0] = [str(HERE.parent), str(HERE)]
 
 import draw  # noqa: E402
 from draw import (  # noqa: E402
-    ACTIV_OVER_CONTACT, ACTIV_SPACE, CONTACT, CONTACTED, CUT, GRID, METAL, NWELL_OVER_P, NWELL_OVER_TIE, NWELL_TO_N,
-    POLY_CONTACT_TO_ACTIV, POLY_ENDCAP, POLY_OVER_CONTACT, POLY_SPACE, POLY_TO_ACTIV, POLY_WIDTH, PSD_AREA,
-    PSD_OVER_P_CONTACT, PSD_OVER_P_IN_NWELL, PSD_OVER_P_IN_PWELL, PSD_OVER_PGATE, PSD_OVER_TIE, PSD_TO_N_CONTACT,
-    PSD_TO_NGATE, PSD_WIDTH, TIE_AREA, TIE_OVER_PSD, Contacted, Gate, on_grid,
+    ACTIV_OVER_CONTACT, ACTIV_SPACE, CONTACT, CONTACT_TO_NARROW_GATE, CONTACTED, CUT, GRID, METAL,
+    NWELL_OVER_P, NWELL_OVER_TIE, NWELL_TO_N, NWELL_TO_TIE, POLY_CONTACT_TO_ACTIV, POLY_ENDCAP, POLY_OVER_CONTACT,
+    POLY_SPACE, POLY_TO_ACTIV, PSD_AREA, PSD_OVER_P_CONTACT, PSD_OVER_P_IN_NWELL, PSD_OVER_P_IN_PWELL,
+    PSD_OVER_PGATE, PSD_OVER_TIE, PSD_TO_N_CONTACT, PSD_TO_N_IN_NWELL, PSD_TO_NGATE, TIE_OVER_PSD, Gate, on_grid,
 )
 from sherd import sizes  # noqa: E402
 
 NAME = "sherd_bitcell"
-RAIL = 200  # VSS rail on Metal1 along the top edge
 
 HALF = CONTACT // 2
 POLY_PAD = HALF + POLY_OVER_CONTACT  # half side of the poly around a contact
-EDGE_CONTACT = draw.CONTACT_SPACE // 2 + HALF  # a contact beside an edge that a mirror shares
-VIA1 = CUT["Via1"]
-VIA2 = CUT["Via2"]
-M1, M2, M3 = METAL["Metal1"], METAL["Metal2"], METAL["Metal3"]
+REGION = HALF + ACTIV_OVER_CONTACT  # half length of a contacted diffusion region along its column
+EDGE_CONTACT = draw.CONTACT_SPACE // 2 + HALF  # a contact that the mirrored neighbour repeats across the edge
+# Every gate sits this far from the contacts beside it, which keeps a contact region wider than its gate
+# clear of the gate's poly.
+TO_GATE = HALF + CONTACT_TO_NARROW_GATE
+# A poly contact just clear of the diffusion beside it
+PAD_CONTACT = REGION + POLY_CONTACT_TO_ACTIV + HALF
+M1, M2, M3, M4 = METAL["Metal1"], METAL["Metal2"], METAL["Metal3"], METAL["Metal4"]
+CONT, VIA1, VIA2, VIA3 = CUT["Cont"], CUT["Via1"], CUT["Via2"], CUT["Via3"]
+VIA1_PAD = (VIA1.size + 2 * VIA1.below_end, VIA1.size + 2 * VIA1.below)  # Metal1 under a via, endcaps along x
+# VSS rails on Metal3 along the top and bottom edges. Their vias sit half a via space from the edge,
+# because the mirrored neighbour puts its own in the same place.
+RAIL_VIA = VIA2.space // 2 + VIA2.size // 2
+RAIL = RAIL_VIA + VIA2.size // 2 + VIA2.above
+VSS_PAD = 300  # Metal2 landing of each VSS via stack
 
 
 def gate(device, name):
     if device.fingers != 1:
         raise SystemExit(f"bitcell.{name}: the bitcell draws one finger, not {device.fingers}")
     w, l = draw.nm(device.w), draw.nm(device.l)
-    if w % GRID or l % GRID or l % (2 * GRID):
-        raise SystemExit(f"bitcell.{name}: w and l must be multiples of {GRID} nm, and l of {2 * GRID} nm")
+    if w % (2 * GRID) or l % GRID:
+        raise SystemExit(f"bitcell.{name}: w must be a multiple of {2 * GRID} nm and l of {GRID} nm")
     return Gate(w, l)
 
 
@@ -44,7 +54,12 @@ def ceil_div(area, side):
 
 @dataclass
 class Cell:
-    """Every position of the cell, in nm. The left half is drawn as planned and the right half as its mirror."""
+    """Positions of the thin cell in nm.
+
+    Columns from left to right: NMOS A (BL, AX0, Q, PD0, VSS), PMOS B (Q, PU0, VDD), PMOS C and NMOS D.
+    C and D are B and A turned through 180 degrees about (width / 2, y0), where y0 is the row of the
+    storage-node contacts. The substrate tie sits above A's VSS source and the n-well tie beside B's VDD
+    source, so those two are drawn once, outside the turned half."""
     pd: Gate
     ax: Gate
     pu: Gate
@@ -52,173 +67,247 @@ class Cell:
     def __post_init__(self):
         pd, ax, pu = self.pd, self.ax, self.pu
 
-        # NMOS column, lined up on its inner edge. The deck does not see the n-well tie, which has no
-        # contact of its own, so it takes the wells of neighbouring columns for different nets (NW.b1).
-        self.inner = on_grid(max(
-            max(ax.w, pd.w) + POLY_ENDCAP + POLY_SPACE // 2,
-            max(CONTACTED, ax.w, pd.w) + ACTIV_SPACE // 2,
-            draw.rule("NW_b1") // 2 - NWELL_TO_N,
-        ))
-        self.line = self.inner - ACTIV_OVER_CONTACT - HALF
-        self.column_items = [Contacted(), ax, Contacted(), pd, Contacted()]
-        column = draw.plan(EDGE_CONTACT, self.column_items)
+        # across: A's gates line up on its inner edge, and PD0's poly ends half a poly space from the edge
+        self.wide_n = max(CONTACTED, pd.w, ax.w)
+        self.wide_p = max(CONTACTED, pu.w)
+        # AX0's poly runs on to the edge, where it meets the neighbour's, but the lone cell still needs its endcap
+        self.a_right = on_grid(max(pd.w + POLY_ENDCAP + POLY_SPACE // 2, ax.w + POLY_ENDCAP, ACTIV_SPACE // 2 + self.wide_n))
+        self.a_left = self.a_right - self.wide_n
+        self.x_a = self.a_left + self.wide_n // 2
+        self.well_left = self.a_right + NWELL_TO_N
+        self.b_left = self.well_left + NWELL_OVER_P
+        self.b_right = self.b_left + self.wide_p
+        self.x_b = self.b_left + self.wide_p // 2
 
-        # PMOS strip across the middle: Q, PU0, VDD with the n-well tie, PU1, QB
-        self.strip_items = [Contacted(), pu, Contacted(between=CONTACTED + 2 * POLY_TO_ACTIV), pu, Contacted()]
-        self.x_q = self.inner + NWELL_TO_N + NWELL_OVER_P + ACTIV_OVER_CONTACT + HALF
-        strip = draw.plan(self.x_q, self.strip_items)
-        self.x_vdd, self.x_qb = strip.contacts[1], strip.contacts[2]
-        self.pu0, self.pu1 = strip.gates
-        self.width = self.x_q + self.x_qb
-        strip_half = on_grid(strip.widths[0] / 2)
-        gate_half = on_grid(pu.w / 2)
+        # n-well tie: an n+ strip butted to B's VDD source, clear of PU0's pSD, with its own contact
+        self.tie_n_left = max(self.b_right + PSD_OVER_P_IN_NWELL, self.x_b + pu.w // 2 + PSD_OVER_PGATE)
+        self.x_tie_n = self.tie_n_left + PSD_TO_N_CONTACT + HALF
+        self.tie_n_right = max(self.x_tie_n + REGION, self.tie_n_left + TIE_OVER_PSD)
 
-        # lift the column where the poly below the strip would reach the bottom edge
-        below = strip_half + POLY_CONTACT_TO_ACTIV + CONTACT + POLY_OVER_CONTACT + POLY_SPACE // 2
-        lift = max(0, below - column.contacts[1], gate_half + POLY_ENDCAP + POLY_SPACE // 2 - column.contacts[1])
-        self.first = EDGE_CONTACT + lift
-        column = draw.plan(self.first, self.column_items)
-        self.y_bl, self.y_q, self.y_vss = column.contacts
-        (self.ax0, self.ax1), (self.pd0, self.pd1) = column.gates
+        # B to C: the diffusion space, widened where the n-well tie needs more well
+        spread = self.tie_n_right + NWELL_OVER_TIE - NWELL_OVER_P - self.wide_p
+        self.c_left = max(self.b_right + ACTIV_SPACE, spread)
+        self.width = self.b_right + self.c_left
+        self.x_c = self.width - self.x_b
+        self.well_right = self.width - self.well_left
 
-        self.strip_low, self.strip_high = draw.across(self.y_q, strip.widths[0], "centre")
-        self.gate_low, self.gate_high = draw.across(self.y_q, pu.w, "centre")
+        # along: offsets from y0
+        self.gate_low = TO_GATE  # near edge of a gate row
+        self.vss = TO_GATE + pd.l + TO_GATE
+        self.vdd = TO_GATE + pu.l + TO_GATE
+        self.bl = TO_GATE + ax.l + TO_GATE
+        self.pad = PAD_CONTACT  # the poly contact beside a PMOS column's drain
+        pad_top = self.pad + POLY_PAD
 
-        # cross-coupling poly: QB over the strip to the left pull-down, Q under it to PU1
-        self.y_qb_contact = self.strip_high + POLY_CONTACT_TO_ACTIV + HALF
-        self.y_q_contact = self.strip_low - POLY_CONTACT_TO_ACTIV - HALF
-        self.poly_rail = self.y_qb_contact - POLY_PAD
-        self.x_pu1 = (self.pu1[0] + self.pu1[1]) // 2
+        # the word line's poly contact in the A-B gap, its Metal1 clear of the storage node's
+        self.wl_m1_top = HALF + M1.space
+        self.wl = self.wl_m1_top + VIA1_PAD[1] // 2
+        self.wl_m1_bottom = self.wl_m1_top + ceil_div(M1.area, VIA1_PAD[0])
+        self.bl_m1_half = VIA1_PAD[1] // 2
+        self.x_wl = on_grid(max(self.a_right + POLY_CONTACT_TO_ACTIV + HALF,
+                                self.x_a + self.bl_m1_half + M1.space + VIA1_PAD[0] // 2,
+                                self.x_a + M2.width // 2 + M2.space + M2.width // 2))
+        if self.x_wl + POLY_PAD + POLY_SPACE > self.x_b - POLY_PAD:
+            raise SystemExit("bitcell: no room for the word line's poly contact beside the Q gate contact")
 
-        # implants and ties
-        self.psd_top = max(self.gate_high + PSD_OVER_PGATE, self.strip_high + PSD_OVER_P_IN_NWELL,
-                           self.y_q + HALF + PSD_OVER_P_CONTACT)
-        self.psd_bottom = min(self.gate_low - PSD_OVER_PGATE, self.strip_low - PSD_OVER_P_IN_NWELL)
-        self.well_tie_top = self.psd_top + max(TIE_OVER_PSD, ceil_div(TIE_AREA, CONTACTED)) + 2 * GRID
-        self.tie_bottom = max(self.y_vss + HALF + PSD_TO_N_CONTACT, self.pd1 + PSD_TO_NGATE)
-        tie_width = column.widths[-1]
-        tie_length = max(PSD_OVER_TIE, ceil_div(TIE_AREA, tie_width) + 2 * GRID)
+        # n-well tie rows: above the gate contact that sits over C, and far enough below the top
+        self.tie_n_low = pad_top + POLY_TO_ACTIV
+        self.tie_n_mid = self.tie_n_low + ACTIV_OVER_CONTACT + HALF
+        self.tie_n_high = self.tie_n_mid + REGION
+        self.b_high = max(self.vdd + REGION, self.tie_n_low + draw.ACTIV_WIDTH)
 
-        # A p+ tie that reached the top edge would have no pSD around it in the cell alone, so it stops
-        # half a diffusion space short and the pSD runs on to the edge.
-        self.height = on_grid(max(
-            self.tie_bottom + tie_length + ACTIV_SPACE // 2,
-            self.tie_bottom + PSD_WIDTH,
-            self.well_tie_top + NWELL_OVER_TIE,
-            self.y_qb_contact + POLY_PAD + POLY_SPACE // 2,
-            self.y_qb_contact + HALF + M1.space + RAIL,
-        ))
-        self.tie_psd_right = max(self.inner + PSD_OVER_P_IN_PWELL, ceil_div(PSD_AREA, self.height - self.tie_bottom))
+        # substrate tie: p+ above A's VSS contact, stopping half a diffusion space short of the top edge
+        self.tie_p_low = max(self.vss + HALF + PSD_TO_N_CONTACT, self.gate_low + pd.l + PSD_TO_NGATE)
+        self.tie_p_high = self.tie_p_low + PSD_OVER_TIE
 
-        # word line contact in the gap between the column and the strip
-        via_half = VIA1.size // 2
-        self.wl_m1_half = via_half + VIA1.below_end
-        bl_m1_right = self.line + via_half + VIA1.below
-        bl_m2_right = self.line + M2.width // 2
-        self.x_wl = on_grid(self.inner + max(
-            POLY_CONTACT_TO_ACTIV + HALF,
-            POLY_TO_ACTIV + POLY_PAD,
-            bl_m1_right - self.inner + M1.space + self.wl_m1_half,
-            bl_m2_right - self.inner + M2.space + M2.width // 2,
-        ))
-        self.wl_m3_half = on_grid(VIA2.size / 2 + VIA2.above_end)
-        self.y_wl = on_grid(max(POLY_SPACE // 2 + POLY_PAD, M3.space / 2 + self.wl_m3_half))
-        self.wl_m1_top = self.y_q - HALF - M1.space
-        if self.wl_m1_top < self.y_wl + via_half + VIA1.below:
-            raise SystemExit("bitcell: no room for the word line's Metal1 pad below the storage node")
-        if self.x_wl + self.wl_m1_half + M1.space > self.x_q - HALF:
-            raise SystemExit("bitcell: no room for the word line's Metal1 pad beside the PMOS strip")
+        below = max(
+            self.bl + EDGE_CONTACT,
+            self.vss + EDGE_CONTACT,  # D's VSS
+            self.vdd + REGION + NWELL_OVER_P,  # C's VDD, inside the well
+            self.pad + POLY_PAD + POLY_SPACE // 2,  # the Q gate contact under B
+            self.wl_m1_bottom + M1.space // 2,
+        )
+        above = max(
+            self.tie_p_high + ACTIV_SPACE // 2,
+            self.b_high + NWELL_OVER_P,
+            self.tie_n_high + NWELL_OVER_TIE,
+            self.bl + EDGE_CONTACT,  # D's BLB
+        )
+        self.y0 = on_grid(below)
+        self.height = on_grid(self.y0 + above)
+        self.tie_p_psd = max(self.a_right + PSD_OVER_P_IN_PWELL,
+                             ceil_div(PSD_AREA, self.height - self.y0 - self.tie_p_low))
+
+        # pSD over both PMOS columns, cut back above C so the n-well tie stays n+
+        self.psd_left = min(self.b_left - PSD_OVER_P_IN_NWELL, self.x_b - pu.w // 2 - PSD_OVER_PGATE)
+        self.psd_split = REGION + PSD_OVER_P_IN_NWELL
+        if self.psd_split + PSD_TO_N_IN_NWELL > self.tie_n_low:
+            raise SystemExit("bitcell: the n-well tie runs into the pSD over C")
+        if self.psd_left - self.a_right < draw.PSD_TO_N or self.tie_p_psd > self.psd_left:
+            raise SystemExit("bitcell: the PMOS pSD runs into the NMOS column")
+
+        # VSS via stack beside the bit line
+        self.x_vss = self.x_a + M2.width // 2 + M2.space + VSS_PAD // 2
+        if self.x_vss + VSS_PAD // 2 + M2.space > self.x_b - M2.width // 2:
+            raise SystemExit("bitcell: no room for the VSS via stack between BL and VDD")
+
+    @property
+    def area(self):
+        return self.width * self.height / 1e6
 
 
-def draw_side(canvas, cell, bit_line, riser):
-    """The NMOS column, its substrate tie, word line contact and wiring, in the left half's coordinates.
+class Turned:
+    """Draws through a half turn about (axis_x / 2, axis_y / 2)."""
 
-    riser is the near edge of the pull-up gate that the pull-down's poly rail runs to."""
-    inner, line = cell.inner, cell.line
-    after = cell.height - ACTIV_SPACE // 2 - (cell.y_vss + HALF)
-    draw.chain(canvas, cell.first, line, cell.column_items, vertical=True, align="high", before=cell.first - HALF, after=after)
+    def __init__(self, canvas, axis_x, axis_y):
+        self.canvas, self.axis_x, self.axis_y = canvas, axis_x, axis_y
 
-    # substrate tie above the VSS source
-    canvas.rect("pSD", 0, cell.tie_bottom, cell.tie_psd_right, cell.height)
+    def rect(self, name, left, bottom, right, top):
+        return self.canvas.rect(name, self.axis_x - right, self.axis_y - top, self.axis_x - left, self.axis_y - bottom)
 
-    # word line: access gate poly out to a contact, then up to Metal3
-    pad_bottom = min(cell.y_wl - POLY_PAD, cell.ax0)
-    pad_top = max(cell.y_wl + POLY_PAD, cell.ax1)
-    canvas.rect("GatPoly", inner, cell.ax0, cell.x_wl, cell.ax1)
-    canvas.rect("GatPoly", cell.x_wl - POLY_PAD, pad_bottom, cell.x_wl + POLY_PAD, pad_top)
-    draw.contact(canvas, cell.x_wl, cell.y_wl)
-    draw.square(canvas, "Via1", cell.x_wl, cell.y_wl, VIA1.size)
-    draw.square(canvas, "Via2", cell.x_wl, cell.y_wl, VIA2.size)
-    m1_bottom = M1.space // 2
-    m1_half = max(cell.wl_m1_half, on_grid(math.ceil(M1.area / (cell.wl_m1_top - m1_bottom)) / 2))
-    canvas.rect("Metal1", cell.x_wl - m1_half, m1_bottom, cell.x_wl + m1_half, cell.wl_m1_top)
-    m2_bottom = on_grid(M2.space / 2)
-    m2_top = max(cell.y_wl + VIA1.size // 2 + VIA2.below_end, m2_bottom + ceil_div(M2.area, M2.width))
-    canvas.rect("Metal2", cell.x_wl - M2.width // 2, m2_bottom, cell.x_wl + M2.width // 2, m2_top)
 
-    # pull-down gate poly over to the strip's rail
-    connector = inner + POLY_TO_ACTIV, inner + POLY_TO_ACTIV + POLY_WIDTH
-    canvas.rect("GatPoly", inner, cell.pd0, connector[1], cell.pd1)
-    canvas.rect("GatPoly", connector[0], min(cell.pd0, cell.poly_rail), connector[1], max(cell.pd1, cell.poly_rail + POLY_WIDTH))
-    canvas.rect("GatPoly", connector[0], cell.poly_rail, riser, cell.poly_rail + POLY_WIDTH)
+def column(canvas, left, right, contacts, gates):
+    """A vertical diffusion column: contacted regions [(y, low, high)] and gates [(y_low, length, g_left, g_right)]."""
+    for y, low, high in contacts:
+        canvas.rect("Activ", left, low, right, high)
+        draw.square(canvas, "Cont", (left + right) // 2, y, CONTACT)
+    for y_low, length, g_left, g_right in gates:
+        canvas.rect("Activ", g_left, y_low - (TO_GATE - REGION), g_right, y_low + length + (TO_GATE - REGION))
 
-    # bit line, its via clear of the mirrored neighbour's
-    via_half = VIA1.size // 2
-    via_y = max(cell.y_bl, on_grid(VIA1.space / 2) + via_half)
-    draw.square(canvas, "Via1", line, via_y, VIA1.size)
-    bl_top = cell.y_q - HALF - M1.space
-    bl_width = max(VIA1.size + 2 * VIA1.below, ceil_div(M1.area, bl_top))
-    canvas.rect("Metal1", line + via_half + VIA1.below - bl_width, 0, line + via_half + VIA1.below, bl_top)
-    canvas.rect("Metal2", line - M2.width // 2, 0, line + M2.width // 2, cell.height)
-    draw.label(canvas, "Metal2", bit_line, line, on_grid(cell.height / 2))
 
-    # storage node out to the strip, and the VSS source up to the rail
-    end = CUT["Cont"].above_end
-    canvas.rect("Metal1", line - HALF - end, cell.y_q - HALF, cell.x_q + HALF + end, cell.y_q + HALF)
-    canvas.rect("Metal1", line - HALF, cell.y_vss - HALF - end, line + HALF, cell.height)
+def contact_pad(canvas, x, y, across):
+    """Metal1 over a contact with its endcaps along x (across) or along y."""
+    if across:
+        return canvas.rect("Metal1", x - HALF - CONT.above_end, y - HALF, x + HALF + CONT.above_end, y + HALF)
+    return canvas.rect("Metal1", x - HALF, y - HALF - CONT.above_end, x + HALF, y + HALF + CONT.above_end)
+
+
+def draw_half(canvas, cell):
+    """A, B and their wiring, with y measured from y0; the half turn of this gives C and D."""
+    pd, ax, pu = cell.pd, cell.ax, cell.pu
+    y0 = cell.y0
+    a_left, a_right, x_a, x_b = cell.a_left, cell.a_right, cell.x_a, cell.x_b
+    b_left, b_right = cell.b_left, cell.b_right
+
+    # A: BL, AX0, Q, PD0, VSS
+    y_bl, y_vss = y0 - cell.bl, y0 + cell.vss
+    column(canvas, a_left, a_right,
+           [(y_bl, y_bl - REGION, y_bl + REGION), (y0, y0 - REGION, y0 + REGION), (y_vss, y_vss - REGION, y_vss + REGION)],
+           [(y0 - cell.gate_low - ax.l, ax.l, a_right - ax.w, a_right), (y0 + cell.gate_low, pd.l, a_right - pd.w, a_right)])
+
+    # B: Q, PU0, VDD
+    y_vdd = y0 + cell.vdd
+    g_left, g_right = x_b - pu.w // 2, x_b + pu.w // 2
+    column(canvas, b_left, b_right, [(y0, y0 - REGION, y0 + REGION), (y_vdd, y_vdd - REGION, y_vdd + REGION)],
+           [(y0 + cell.gate_low, pu.l, g_left, g_right)])
+
+    # QB gate: PD0 and PU0 on one poly row, out over C to its contact
+    row = y0 + cell.gate_low
+    middle = (a_right + b_left) // 2
+    canvas.rect("GatPoly", a_right - pd.w - POLY_ENDCAP, row, middle, row + pd.l)
+    canvas.rect("GatPoly", middle, row, cell.x_c + POLY_PAD, row + pu.l)
+    pad_y = y0 + cell.pad
+    canvas.rect("GatPoly", cell.x_c - POLY_PAD, row, cell.x_c + POLY_PAD, pad_y + POLY_PAD)
+    draw.contact(canvas, cell.x_c, pad_y)
+
+    # word line: AX0's poly from the edge, where it meets the neighbour's, to a contact in the A-B gap
+    wl_row = y0 - cell.gate_low - ax.l
+    y_wl = y0 - cell.wl
+    canvas.rect("GatPoly", 0, wl_row, cell.x_wl, wl_row + ax.l)
+    canvas.rect("GatPoly", cell.x_wl - POLY_PAD, min(y_wl - POLY_PAD, wl_row), cell.x_wl + POLY_PAD, max(y_wl + POLY_PAD, wl_row + ax.l))
+    draw.contact(canvas, cell.x_wl, y_wl)
+    canvas.rect("Metal1", cell.x_wl - VIA1_PAD[0] // 2, y0 - cell.wl_m1_bottom, cell.x_wl + VIA1_PAD[0] // 2, y0 - cell.wl_m1_top)
+    draw.square(canvas, "Via1", cell.x_wl, y_wl, VIA1.size)
+    draw.square(canvas, "Via2", cell.x_wl, y0, VIA2.size)
+    m2_end = VIA1.size // 2 + VIA2.below_end
+    m2_low = min(y_wl - m2_end, y0 + m2_end - ceil_div(M2.area, M2.width))
+    canvas.rect("Metal2", cell.x_wl - M2.width // 2, m2_low, cell.x_wl + M2.width // 2, y0 + m2_end)
+
+    # storage node: A's and B's drains, down to the contact on the Q gate under B
+    q_pad = y0 - cell.pad
+    contact_pad(canvas, x_a, y0, across=True)
+    contact_pad(canvas, x_b, y0, across=True)
+    canvas.rect("Metal1", x_a, y0 - HALF, x_b, y0 + HALF)
+    canvas.rect("Metal1", x_b - HALF, q_pad, x_b + HALF, y0)
+    contact_pad(canvas, x_b, q_pad, across=True)
+
+    # bit line contact up to Metal2
+    bl_top = y0 - HALF - M1.space
+    canvas.rect("Metal1", x_a - cell.bl_m1_half, min(y_bl - VIA1_PAD[0] // 2, bl_top - ceil_div(M1.area, VIA1_PAD[1])),
+                x_a + cell.bl_m1_half, bl_top)
+    draw.square(canvas, "Via1", x_a, y_bl, VIA1.size)
+
+    # VDD contact up to Metal2
+    vdd_top = y_vdd + VIA1_PAD[0] // 2
+    canvas.rect("Metal1", x_b - VIA1_PAD[1] // 2, vdd_top - ceil_div(M1.area, VIA1_PAD[1]), x_b + VIA1_PAD[1] // 2, vdd_top)
+    draw.square(canvas, "Via1", x_b, y_vdd, VIA1.size)
 
 
 def build(pd, ax, pu):
     cell = Cell(gate(pd, "pd"), gate(ax, "ax"), gate(pu, "pu"))
     canvas = draw.Canvas(NAME)
-    draw_side(canvas, cell, "BL", cell.pu0[1])
-    draw_side(draw.Mirrored(canvas, cell.width), cell, "BLB", cell.width - cell.pu1[0])
-    end = CUT["Cont"].above_end
-    width, height = cell.width, cell.height
+    width, height, y0 = cell.width, cell.height, cell.y0
+    draw_half(canvas, cell)
+    draw_half(Turned(canvas, width, 2 * y0), cell)
 
-    # PMOS strip and the n-well tie above its VDD source
-    draw.chain(canvas, cell.x_q, cell.y_q, cell.strip_items, vertical=False)
-    canvas.rect("Activ", cell.x_vdd - CONTACTED // 2, cell.y_q, cell.x_vdd + CONTACTED // 2, cell.well_tie_top)
-    canvas.rect("pSD", cell.x_q - HALF - ACTIV_OVER_CONTACT - PSD_OVER_P_IN_NWELL, cell.psd_bottom,
-                cell.x_qb + HALF + ACTIV_OVER_CONTACT + PSD_OVER_P_IN_NWELL, cell.psd_top)
-    canvas.rect("NWell", cell.inner + NWELL_TO_N, 0, width - cell.inner - NWELL_TO_N, height)
+    # substrate tie above A's VSS source
+    y_vss = y0 + cell.vss
+    canvas.rect("Activ", cell.a_left, y_vss, cell.a_right, y0 + cell.tie_p_high)
+    canvas.rect("pSD", 0, y0 + cell.tie_p_low, cell.psd_left, height)
 
-    # cross-coupling poly: PU0 up to the QB rail and pad, PU1 down to the Q pad
-    canvas.rect("GatPoly", cell.pu0[0], cell.gate_low - POLY_ENDCAP, cell.pu0[1], cell.poly_rail + POLY_WIDTH)
-    canvas.rect("GatPoly", cell.x_q - POLY_PAD, cell.poly_rail, cell.x_q + POLY_PAD, cell.poly_rail + 2 * POLY_PAD)
-    draw.contact(canvas, cell.x_q, cell.y_qb_contact)
-    canvas.rect("GatPoly", cell.pu1[0], cell.y_q_contact, cell.pu1[1], cell.poly_rail + POLY_WIDTH)
-    canvas.rect("GatPoly", cell.x_pu1 - POLY_PAD, cell.y_q_contact - POLY_PAD, cell.x_pu1 + POLY_PAD, cell.y_q_contact + POLY_PAD)
-    draw.contact(canvas, cell.x_pu1, cell.y_q_contact)
+    # n-well tie butted to B's VDD source, with a contact of its own so that the well has a net
+    tie_low, tie_high = y0 + cell.tie_n_low, y0 + cell.tie_n_high
+    canvas.rect("Activ", cell.b_left, tie_low, cell.tie_n_right, y0 + cell.b_high)
+    canvas.rect("Activ", cell.tie_n_left, tie_low, cell.tie_n_right, tie_high)
+    y_tie = y0 + cell.tie_n_mid
+    draw.contact(canvas, cell.x_tie_n, y_tie)
+    y_vdd = y0 + cell.vdd
+    canvas.rect("Metal1", cell.x_b - VIA1_PAD[1] // 2, y_vdd, cell.x_b + VIA1_PAD[1] // 2, y_tie + HALF)
+    canvas.rect("Metal1", cell.x_b - VIA1_PAD[1] // 2, y_tie - HALF, cell.x_tie_n + HALF + CONT.above_end, y_tie + HALF)
 
-    # Q bridge under the strip, QB bridge over it
-    canvas.rect("Metal1", cell.x_q - HALF, cell.y_q_contact - HALF, cell.x_q + HALF, cell.y_q)
-    canvas.rect("Metal1", cell.x_q - HALF, cell.y_q_contact - HALF, cell.x_pu1 + HALF + end, cell.y_q_contact + HALF)
-    canvas.rect("Metal1", cell.x_qb - HALF, cell.y_q, cell.x_qb + HALF, cell.y_qb_contact + HALF)
-    canvas.rect("Metal1", cell.x_q - HALF - end, cell.y_qb_contact - HALF, cell.x_qb + HALF, cell.y_qb_contact + HALF)
+    # wells and implants
+    canvas.rect("NWell", cell.well_left, 0, cell.well_right, height)
+    psd_right = width - cell.psd_left
+    # down to the bottom edge, where the mirrored neighbour's pSD meets it
+    canvas.rect("pSD", cell.psd_left, 0, psd_right, y0 + cell.psd_split)
+    canvas.rect("pSD", cell.psd_left, y0 + cell.psd_split, cell.tie_n_left, height)
 
-    # VDD up to Metal2
-    via_half = VIA1.size // 2
-    draw.square(canvas, "Via1", cell.x_vdd, cell.y_q, VIA1.size)
-    draw.pad(canvas, "Metal1", cell.x_vdd, cell.y_q, 2 * (via_half + VIA1.below_end), VIA1.size + 2 * VIA1.below)
-    canvas.rect("Metal2", cell.x_vdd - M2.width // 2, 0, cell.x_vdd + M2.width // 2, height)
-    draw.label(canvas, "Metal2", "VDD", cell.x_vdd, on_grid(height / 2))
+    # bit lines and VDD on Metal2; VDD steps from B's column to C's at y0
+    half = M2.width // 2
+    canvas.rect("Metal2", cell.x_a - half, 0, cell.x_a + half, height)
+    canvas.rect("Metal2", width - cell.x_a - half, 0, width - cell.x_a + half, height)
+    canvas.rect("Metal2", cell.x_b - half, y0 - half, cell.x_b + half, height)
+    canvas.rect("Metal2", cell.x_b - half, y0 - half, cell.x_c + half, y0 + half)
+    canvas.rect("Metal2", cell.x_c - half, 0, cell.x_c + half, y0 + half)
 
-    # VSS rail and word line
-    canvas.rect("Metal1", 0, height - RAIL, width, height)
-    draw.label(canvas, "Metal1", "VSS", on_grid(width / 2), height - RAIL // 2)
-    canvas.rect("Metal3", 0, cell.y_wl - cell.wl_m3_half, width, cell.y_wl + cell.wl_m3_half)
-    draw.label(canvas, "Metal3", "WL", on_grid(width / 2), cell.y_wl)
+    # VSS: A's source up to the top rail, D's down to the bottom rail
+    m2_height = ceil_div(M2.area, VSS_PAD)
+    via1_y = height - m2_height + VIA1.size // 2 + VIA1.above_end
+    for turned in (False, True):
+        target = Turned(canvas, width, height) if turned else canvas
+        y_source = y0 + cell.vss if not turned else height - (y0 - cell.vss)
+        target.rect("Metal1", cell.x_a - HALF, y_source - HALF - CONT.above_end, cell.x_a + HALF, height)
+        target.rect("Metal1", cell.x_a - HALF, via1_y - VIA1_PAD[1] // 2, cell.x_vss + VIA1_PAD[0] // 2, height)
+        draw.square(target, "Via1", cell.x_vss, via1_y, VIA1.size)
+        target.rect("Metal2", cell.x_vss - VSS_PAD // 2, height - m2_height, cell.x_vss + VSS_PAD // 2, height)
+        draw.square(target, "Via2", cell.x_vss, height - RAIL_VIA, VIA2.size)
+
+    # Metal3: VSS rails and the word line, and a Metal4 strap that joins the rails across the word line
+    canvas.rect("Metal3", 0, 0, width, RAIL)
+    canvas.rect("Metal3", 0, height - RAIL, width, height)
+    strap = width // 2
+    strap_half = VIA3.size // 2 + VIA3.above_end
+    canvas.rect("Metal4", strap - strap_half, 0, strap + strap_half, height)
+    for y in (RAIL_VIA, height - RAIL_VIA):
+        draw.square(canvas, "Via3", strap, y, VIA3.size)
+    canvas.rect("Metal3", 0, y0 - M3.width // 2, width, y0 + M3.width // 2)
+
+    # ports
+    draw.label(canvas, "Metal2", "BL", cell.x_a, y0)
+    draw.label(canvas, "Metal2", "BLB", width - cell.x_a, y0)
+    draw.label(canvas, "Metal2", "VDD", cell.x_b, y0 + cell.vdd)
+    draw.label(canvas, "Metal3", "WL", width // 2, y0)
+    draw.label(canvas, "Metal3", "VSS", width // 2, height - RAIL_VIA)
 
     canvas.rect("prBoundary", 0, 0, width, height)
     return canvas, cell
@@ -236,7 +325,7 @@ def main(argv=None):
         raise SystemExit(str(error)) from None
     canvas, cell = build(*devices)
     canvas.write(args.out)
-    print(f"{NAME}: {cell.width / 1000:g} x {cell.height / 1000:g} um, {cell.width * cell.height / 1e6:.3f} um2 -> {args.out}")
+    print(f"{NAME}: {cell.width / 1000:g} x {cell.height / 1000:g} um, {cell.area:.3f} um2 -> {args.out}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ SHERD sizes SRAM for duty-cycled sensor nodes in IHP SG13G2. The memory spends m
 
 | Block | State |
 |---|---|
-| `sherd_bitcell` | sized by `sherd size cell`, schematic, layout and benches built, signed off on the netlist extracted with R and C |
+| `sherd_bitcell` | sized by `sherd size cell`, schematic, thin-cell layout and benches (data-retention voltage included) built, signed off on the netlist extracted with R and C |
 | periphery cells and `sherd_sram8x8` | not built yet (see `signoff/pending`) |
 | EKV device fit | sweeps at every corner, fit and gm/ID check built, run in `make test` |
 | cell sizing | EKV cell model, grid search and bench confirmation built, run in `make test` |
@@ -27,9 +27,9 @@ Beside those it needs Python 3.11 or newer, GNU make and the IHP SG13G2 kit unde
 ## Commands
 
     make         # fit and check the device model, size the cell, build every view, confirm the sizes and sign off
-    make test    # every layout and netlist built from source, unit tests, the device fit and its check, the sizing and its confirmation, then `signoff run signoff/sherd.toml`
+    make test    # every layout and netlist built from source, our own rule checks, unit tests, the device fit and its check, the sizing and its confirmation, then `signoff run signoff/sherd.toml`
 
-Both create the virtual environment on a fresh machine. `make views` builds only the netlists and layouts from `design/sizes.toml`, which is what a planted size fault uses. `make` also copies the fresh netlists, sizes, sizing report and confirmation into `netlists/`, `design/` and `doc/`, where they are committed. `make test` leaves those alone and writes its own under build/, and the sign-off's rebuilt check compares the two.
+Both create the virtual environment on a fresh machine. `make views` builds only the netlists and layouts from `design/sizes.toml`, which is what a planted size fault uses. `make rules` runs our own LU.b and wide-metal spacing measurement (`rules/check.py`) on every layout under build/gds. `make` also copies the fresh netlists, sizes, sizing report and confirmation into `netlists/`, `design/` and `doc/`, where they are committed. `make test` leaves those alone and writes its own under build/, and the sign-off's rebuilt check compares the two.
 
 The EKV fit has three steps, which `make fit-check` runs in order.
 
@@ -54,6 +54,7 @@ The sweeps cover every size that `design/sizes.toml` draws and every size in the
 | `design/` | `sizes.toml` and the cell search grid `search.toml` |
 | `netlists/` | generated cell netlists |
 | `layout/` | klayout.db scripts, one per cell, and the shared drawing module |
+| `rules/` | our own LU.b and wide-metal spacing check, in KLayout Python |
 | `benches/` | ngspice decks and their post-processing |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | unit tests, the inputs we wrote (`cases/`) and planted faults (`faults/`) |

@@ -7,44 +7,69 @@
 | Port | Function |
 |---|---|
 | BL, BLB | bitlines (Metal2, vertical) |
-| WL | word line (Metal3, horizontal) |
-| VDD | cell supply and n-well (Metal2) |
-| VSS | ground and substrate (Metal1 rail on the top edge) |
+| WL | word line (Metal3, horizontal, and AX poly continued across the cell's side edges) |
+| VDD | cell supply and n-well (Metal2, vertical) |
+| VSS | ground and substrate (Metal3 rails on the top and bottom edges, joined by a Metal4 strap) |
 
 | Device | W/L (um) |
 |---|---|
-| PD | 0.20/0.13 |
+| PD | 0.15/0.13 |
 | AX | 0.20/0.13 |
 | PU | 0.15/0.13 |
 
-The sizes come from `sherd size cell` (see `doc/sizing.md`), which scores every candidate of the search grid with the EKV cell model at all nine corners and keeps the lowest retention leakage among those that meet every bitcell row with a 15 % guard band. The cell ratio PD/AX is 1.0 and the pull-up ratio PU/AX is 0.75. A cell ratio of 1 is lower than the usual rule of thumb, and the read SNM still holds because the kit's short access device is velocity saturated and source degenerated. `sherd confirm` ran the benches on the schematic of these sizes at every corner beside the model (see `doc/confirm.md`).
+The sizes come from `sherd size cell` (see `doc/sizing.md`), which scores every candidate of the search grid with the EKV cell model at all nine corners and keeps the lowest retention leakage among those that meet every bitcell row with a 15 % guard band. The cell ratio PD/AX is 0.75 and the pull-up ratio PU/AX is 0.75. A cell ratio below 1 breaks the usual rule of thumb, and the read SNM still holds (148 mV at fs_hot after extraction) because the kit's short access device is velocity saturated and source degenerated. The leakage of PD 0.15 (5.692 pA) lies within the 1 % tie of PD 0.20 (5.677 pA), so the smaller drawn area decided between them: 6.29 um² against 6.50 um² in this layout. `sherd confirm` ran the benches on the schematic of these sizes at every corner beside the model (see `doc/confirm.md`).
 
-The pitch is 3.86 um by 1.895 um, or 7.31 um². This misses the stretch goal of 5 um². Most of the excess is the substrate tie inside the cell (about 1.6 um²), the contacts on the top and bottom edges, which must lie whole inside the pitch and so can't be shared with a neighbour, and the n-well spacing between the NMOS and PMOS diffusion. The narrower pull-down makes the drawn cell 60 nm taller than the first cut's 1.835 um, because the layout script lifts the NMOS column to clear the poly under the PMOS strip.
+### Layout
+
+The cell is a thin cell of four diffusion columns. From left to right they are the NMOS column A (BL contact, AX0, Q, PD0, VSS contact), the PMOS column B (Q, PU0, VDD), the PMOS column C and the NMOS column D, where C and D are B and A turned through 180 degrees about the storage-node row. Every gate runs horizontally. PD0 and PU0 share one poly row, which continues over C to a poly contact above C's drain, and the same holds for PD1 and PU1 under B, so the cross-coupling needs only short Metal1 links. Each AX poly runs to the side edge, where it meets the mirrored neighbour's, and has its contact in the gap between the NMOS and PMOS columns. The substrate tie is p+ butted to A's VSS source above it. The n-well tie is n+ butted to B's VDD source beside it, with a contact of its own, so that the kit's deck sees the well on the VDD net. In an array the wells of neighbouring columns then count as one net and need only NW.b (0.62 um) between them, not the 1.8 um of NW.b1.
+
+| Dimension | Value |
+|---|---|
+| Pitch, width (along WL) | 2.89 um |
+| Pitch, height (along BL) | 2.175 um |
+| Area | 6.29 um² |
+
+Every shape, well and implant lies inside the pitch, because the sign-off judges each cell on its own and takes its area from the bounding box of all its shapes. Two rules of the lone cell set the height. The n-well must enclose the PMOS diffusion by 0.31 um (NW.c) and must itself end at the cell edge, so C's VDD contact sits 0.46 um above the bottom edge, where an NMOS contact shared with a mirrored neighbour would need 0.17 um. At the top, the butted substrate tie adds 0.4 um above A's VSS contact (0.09 um of pSD clearance, 0.3 um of p+ and half an Activ space).
+
+The cell is drawn to be mirrored in both directions. A 3 by 3 array of mirrored cells, placed by a throwaway script, passed the kit's deck run by hand with the same options as the sign-off (2026-12-24). The macro's own sign-off will judge the real array.
+
+The stretch limit of 5 um² is missed. The attempts so far:
+
+| Attempt | Pitch (um) | Area (um²) | What stopped it |
+|---|---|---|---|
+| NMOS columns at the edges and a horizontal PMOS strip, first-cut sizes (issue 5) | 3.86 x 1.835 | 7.08 | The n-well tie had no contact, so NW.b1 (1.8 um between wells the deck sees as different nets) set the NMOS column width, and the strip of three contacts set the rest |
+| The same layout at the first sized devices (PD 0.20) | 3.86 x 1.895 | 7.31 | As above |
+| Thin cell, drawn, at PD 0.20 | 2.99 x 2.175 | 6.50 | The PMOS well margin at the bottom edge and the substrate tie at the top, as described above |
+| Thin cell, drawn, at the chosen PD 0.15 | 2.89 x 2.175 | 6.29 | As above (signed off, this page) |
+| Thin cell with B lowered and C raised, poly stepping between the PMOS columns (not drawn) | about 3.05 x 1.93 | about 5.9 | Worked out by hand from the rule values. The B-C gap must widen to 0.27 um for two poly risers, and the n-well tie no longer fits beside B. A contacted n+ tie needs 0.3 um of diffusion, 0.24 um of well around it and 0.21 um to the PMOS diffusion. |
+| Thin cell with its contacts shared across the top and bottom edges (not drawn) | about 2.99 x 1.36 | about 4.1 | Worked out by hand. Half contacts and wells that end at the edge fail the kit's deck in a lone cell, and the shared shapes make the bounding box, which is the signed figure, larger than the pitch. It also leaves no room for either tie. |
 
 ### Results
 
-Every figure below is from the netlist extracted with R and C (`parasitics = "rc"`) in the `.ci/run` of commit ec605ad in a clean clone on two cores (2026-12-24). Rows at the retention level run with the cell supply at 0.5 V.
+Every figure below is from the netlist extracted with R and C (`parasitics = "rc"`) in the `.ci/run` of commit COMMIT in a clean clone on two cores (2026-12-24). Rows at the retention level run with the cell supply at 0.5 V.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Read SNM at 1.2 V | at least 100 mV | 153.28 mV | fs_hot |
-| Write margin by bitline sweep | at least 200 mV | 311.40 mV | sf_cold |
-| Hold SNM at 0.5 V | at least 50 mV | 180.49 mV | fs_hot |
-| Hold SNM at 0.5 V, 40 samples, mean - 3 sigma | at least 20 mV | 179.27 mV | tt |
+| Read SNM at 1.2 V | at least 100 mV | 148.28 mV | fs_hot |
+| Write margin by bitline sweep | at least 200 mV | 305.82 mV | sf_cold |
+| Hold SNM at 0.5 V | at least 50 mV | 176.71 mV | fs_hot |
+| Hold SNM at 0.5 V, 40 samples, mean - 3 sigma | at least 20 mV | 178.71 mV | tt |
 | Cell leakage at 0.5 V | at most 1 nA | 0.0056 nA | tt, 27 °C |
-| Cell area (stretch) | at most 5 um² | 7.31 um² | |
+| Cell area (stretch) | at most 5 um² | 6.29 um² | |
+| Data-retention voltage (stretch) | at most 350 mV | 140 mV | fs_cold, fs_hot |
+| Data-retention voltage, 40 samples, mean + 3 sigma (stretch) | at most 350 mV | 143.45 mV | tt |
 
-| Corner | Read SNM (mV) | Write margin (mV) | Hold SNM at 0.5 V (mV) | SVNM (mV) | SINM (uA) | WTV (mV) | WTI (uA) |
-|---|---|---|---|---|---|---|---|
-| tt | 218.24 | 393.24 | 209.59 | 404.41 | 59.61 | 596.84 | 13.82 |
-| ss_cold | 251.97 | 349.08 | 216.38 | 425.02 | 56.43 | 607.21 | 10.75 |
-| ss_hot | 211.01 | 407.16 | 201.36 | 401.77 | 41.85 | 602.56 | 8.98 |
-| ff_cold | 217.16 | 387.48 | 215.19 | 402.25 | 75.89 | 585.38 | 20.55 |
-| ff_hot | 160.34 | 453.72 | 190.88 | 368.67 | 46.48 | 582.85 | 15.95 |
-| sf_cold | 263.76 | 311.40 | 196.08 | 457.45 | 63.20 | 565.40 | 18.09 |
-| sf_hot | 218.25 | 365.64 | 181.61 | 422.95 | 46.29 | 570.32 | 15.00 |
-| fs_cold | 207.46 | 424.68 | 183.71 | 385.56 | 68.62 | 615.20 | 12.29 |
-| fs_hot | 153.28 | 491.64 | 180.49 | 357.22 | 42.20 | 609.93 | 9.84 |
+| Corner | Read SNM (mV) | Write margin (mV) | Hold SNM at 0.5 V (mV) | SVNM (mV) | SINM (uA) | WTV (mV) | WTI (uA) | DRV (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 218.55 | 387.96 | 210.37 | 398.23 | 56.95 | 606.38 | 14.33 | 65 |
+| ss_cold | 258.37 | 345.24 | 217.93 | 427.06 | 54.77 | 609.44 | 11.12 | 100 |
+| ss_hot | 213.18 | 403.80 | 202.18 | 400.02 | 40.58 | 607.96 | 9.22 | 80 |
+| ff_cold | 213.87 | 380.28 | 217.11 | 390.07 | 71.46 | 600.03 | 21.43 | 50 |
+| ff_hot | 152.07 | 449.88 | 192.48 | 356.24 | 42.61 | 596.09 | 16.28 | 80 |
+| sf_cold | 267.34 | 305.82 | 197.20 | 454.13 | 61.03 | 573.28 | 18.73 | 105 |
+| sf_hot | 217.42 | 360.84 | 185.27 | 417.55 | 44.36 | 579.34 | 15.42 | 115 |
+| fs_cold | 208.20 | 418.68 | 182.23 | 378.43 | 65.51 | 625.94 | 12.87 | 140 |
+| fs_hot | 148.28 | 487.08 | 176.71 | 347.98 | 39.31 | 621.50 | 10.15 | 140 |
 
 The four N-curve figures are stretch rows with no limit. SVNM and SINM are the voltage and the current that Q takes from the stable 0 to the metastable point, and WTV and WTI those from the metastable point to the stable 1, with WTI given as the magnitude of the negative current peak.
 
@@ -52,14 +77,30 @@ The four N-curve figures are stretch rows with no limit. SVNM and SINM are the v
 
 The plot is drawn by `doc/cell_plots.py` from the curves of the same figures, left by `signoff run signoff/sherd.toml` in the checkout on 2026-12-24, whose values.csv equals that of the clean clone.
 
-The leakage row is given at tt only. The same bench on the schematic at the hot corners (`signoff sim signoff/sherd.toml leakage --schematic --at vdd=0.5 --corner C`, not a sign-off) reads more than the tt limit at one of them, which matters for the retention current of a large array. The cell model's leakage, which comes from swept terminal currents, agrees with each of these to 0.02 %.
+The leakage row is given at tt only. The same bench on the schematic at the hot corners (`signoff sim signoff/sherd.toml leakage --schematic --at vdd=0.5 --corner C`, not a sign-off, 2026-12-24) reads more than the tt limit at two of them, which matters for the retention current of a large array.
 
 | Corner | Cell leakage at 0.5 V (nA) |
 |---|---|
-| ff_hot | 3.80 |
-| fs_hot | 0.93 |
-| sf_hot | 0.60 |
-| ss_hot | 0.048 |
+| ff_hot | 4.18 |
+| fs_hot | 1.04 |
+
+### Data-retention voltage
+
+The `drv` bench steps the cell supply and both bitlines down from the retention rail (0.5 V) to 20 mV in 5 mV steps, with the word line off, and writes the hold butterfly of one cell at each level. `sherd/drv.py` calls a lobe open when its margin is at least 1 % of that level's supply, which is about three times what the SNM code resolves there. The figure is the lowest level at which both lobes are open and every level above it is open too. A sweep in which no level holds, or one that still holds at 20 mV, gives no figure and fails.
+
+Over 40 mismatch samples at tt the figure has a mean of 95.6 mV and a sigma of 15.9 mV, so mean + 3 sigma is 143.45 mV (signoff reports mean - 3 sigma and mean + 3 sigma, 47.80 mV and 143.45 mV). The worst corner, 140 mV, and the mismatch figure both leave the 0.5 V rail more than three times the data-retention voltage.
+
+Eq. 28 of "Ultra-Low-Voltage IC Design Methods" gives, for two stacked devices in saturation, a floor of twice 4kT/q. We print it beside the measured figure only as the reference's two-device floor. It is not a bound on a latch, which still held lobes of 1 % of its supply at 50 mV at ff_cold.
+
+| Temperature | Eq. 28, 8kT/q | Measured data-retention voltage, worst corner at that temperature |
+|---|---|---|
+| -40 °C | 160.73 mV | 140 mV (fs_cold) |
+| 27 °C | 206.92 mV | 65 mV (tt) |
+| 125 °C | 274.48 mV | 140 mV (fs_hot) |
+
+### Own rule checks
+
+Besides the kit's deck, which the sign-off runs, `rules/check.py` measures latch-up rule LU.b and the wide-metal spacing rules on every layout that `make views` builds, with the values from the kit's rule file, and `make test` fails on any violation. It flags every part of an N+ area outside the n-well that lies farther than 20 um from a substrate tie, never passing such a part and flagging at most 3.5 nm early. The kit's deck only flags an N+ shape with no tie near any part of it. For wide metal it also catches two wide lines placed too close together, which the kit's deck misses because each wide line shields its neighbour from the check. The cases and the comparison with the kit's deck are in `tests/test_rules.py`. The bitcell passes with no violation.
 
 ### Planted faults
 
@@ -67,8 +108,8 @@ The access fault is caught at these sizes and the pull-up fault is not. The size
 
 | Fault | Row | Faulted worst | Corner | Cell model | Caught |
 |---|---|---|---|---|---|
-| access_w_doubled (AX 0.40/0.13) | read SNM, at least 100 mV | 97.23 mV | fs_hot | 121.7 mV | yes |
-| pullup_w_tripled (PU 0.45/0.13) | write margin, at least 200 mV | 227.16 mV | sf_cold | 179.6 mV | no |
+| access_w_doubled (AX 0.40/0.13) | read SNM, at least 100 mV | 88.92 mV | fs_hot | 117.8 mV | yes |
+| pullup_w_tripled (PU 0.45/0.13) | write margin, at least 200 mV | 218.79 mV | sf_cold | 167.9 mV | no |
 
 ### Benches
 
@@ -79,27 +120,28 @@ The access fault is caught at these sizes and the pull-up fault is not. The size
 | write_sweep | margin_mv | BL ramped from VDD to 0 in 1 us with WL at VDD and Q starting at 1. The margin is BL at the flip; a cell that never flips or did not start at 1 reads 0. |
 | leakage | cell_na | VDD, BL and BLB at the supply, WL at 0. The larger total of the two stored states. |
 | ncurve | svnm_mv, sinm_ua, wtv_mv, wti_ua | Q forced and swept from 0 to VDD with WL, BL and BLB at VDD and QB free. `sherd/ncurve.py` finds the three zeros of the current into Q. |
+| drv | drv_mv | the hold butterfly at each supply from 0.5 V down to 20 mV in 5 mV steps, as above |
 
-The SNM code agrees with a rotated-axes construction done inside ngspice to within 0.01 mV at tt (`tests/test_snm.py`). At tt and 1.2 V the write margin of the ramp (393.72 mV) agrees with a DC sweep of BL from the held state (394.0 mV), and a 1 GOhm resistor added from either storage node to VSS raises the leakage figure by the hand figure of 0.5 nA at 0.5 V in both stored states (`tests/test_benches.py`). At tt the N-curve's SVNM (404.97 mV) agrees with the distance from the read butterfly's stable low point to its metastable point (404.98 mV) (`tests/test_ncurve.py`). These three comparisons were run on the schematic of the sizes above with the decks of the unit tests, on 2026-12-24.
+The SNM code agrees with a rotated-axes construction done inside ngspice to within 0.01 mV at tt (`tests/test_snm.py`). At tt and 1.2 V the write margin of the ramp (393.72 mV) agrees with a DC sweep of BL from the held state (394.0 mV), and a 1 GOhm resistor added from either storage node to VSS raises the leakage figure by the hand figure of 0.5 nA at 0.5 V in both stored states (`tests/test_benches.py`). At tt the N-curve's SVNM (404.97 mV) agrees with the distance from the read butterfly's stable low point to its metastable point (404.98 mV) (`tests/test_ncurve.py`). These three comparisons were run on the schematic of the earlier sizes (PD 0.20/0.13) with the decks of the unit tests on 2026-12-24, and the same tests pass at the present sizes in every CI run. The data-retention voltage at tt agrees with separate butterfly_hold runs at the figure and one step below it, which show both lobes open and then one closed (`tests/test_drv.py`).
 
 ## Cell sizing
 
 `sherd size cell` scores every candidate of `design/search.toml` (1296 of them: PD 0.15 um to 0.4 um wide, AX 0.15 um to 0.3 um, PU 0.15 um and 0.2 um, each at L = 0.13, 0.15 and 0.2 um) with a Python model of the cell at all nine corners, in 40 s on two cores in the same run. Each storage node is solved by bisection on its current balance, with the drain current I_spec W/L (IC_f - IC_r) of the fit, VTH straight in VDS between the fits at 50 mV and 1.2 V, Eq. 3 for the access device's body, and the fitted fall of the current above IC = 30. The butterflies go through the same SNM code as the benches, the write margin is the lowest bitline that still holds Q at 1, and the leakage adds up the swept hold currents of the six devices. A candidate must meet every bitcell row at its worst corner with a 15 % guard band (read SNM 115 mV, write margin 230 mV, hold SNM 57.5 mV, leakage 0.85 nA). Of those, the lowest leakage wins, with leakages within 1 % taken as equal and then the smaller drawn area winning. The mismatch and stretch rows are left to the sign-off.
 
-`sherd confirm` then runs the benches on the schematic of the chosen sizes at every corner. The model's worst errors against them, from `doc/confirm.md`, are below. The read SNM runs high because the model's current is 12 % to 24 % high in the linear region at VDS = 0.1 V to 0.5 V, where the pull-down sits during a read, so at ff_hot the model's error passes the guard band and the bench decides (review case CELL-1). The N-curve currents run high for the same reason.
+`sherd confirm` then runs the benches on the schematic of the chosen sizes at every corner. The model's worst errors against them, from `doc/confirm.md`, are below. The read SNM runs high because the model's current is 12 % to 24 % high in the linear region at VDS = 0.1 V to 0.5 V, where the pull-down sits during a read, so at ff_hot and fs_hot the model's error passes the guard band and the bench decides (review case CELL-1). The N-curve currents run high for the same reason.
 
 | Figure | Worst model error | Corner |
 |---|---|---|
-| Read SNM | +16.6 % | ff_hot |
-| Write margin | -4.2 % | sf_cold |
-| Hold SNM | +2.7 % | fs_hot |
+| Read SNM | +21.1 % | ff_hot |
+| Write margin | -5.2 % | sf_cold |
+| Hold SNM | +2.6 % | fs_hot |
 | Leakage | 0.0 % | tt |
-| SVNM | +5.4 % | ff_hot |
-| SINM | +26.0 % | ff_hot |
-| WTV | +0.5 % | ff_hot |
-| WTI | +27.4 % | ff_hot |
+| SVNM | +4.2 % | ff_hot |
+| SINM | +23.5 % | ff_hot |
+| WTV | +0.7 % | ff_hot |
+| WTI | +29.8 % | ff_hot |
 
-The model's fault figures are on the wrong side of both limits (review cases CELL-2 and CELL-3): 122.8 mV of read SNM with AX doubled, where the fault run reads 97.23 mV, and 179.2 mV of write margin with PU tripled, where it reads 227.16 mV. The sizing report therefore only warns about faults, and the sign-off's fault runs decide.
+The model's fault figures are on the wrong side of both limits (review cases CELL-2 and CELL-3): 117.8 mV of read SNM with AX doubled, where the fault run reads 88.92 mV, and 167.9 mV of write margin with PU tripled, where it reads 218.79 mV. The sizing report therefore only warns about faults, and the sign-off's fault runs decide.
 
 ## EKV device fit
 
@@ -120,10 +162,11 @@ Voltages are taken in each device's own sense, so the PMOS figures are magnitude
 
 ### Check
 
-The check passes at all 342 fits of the `.ci/run` of commit ec605ad in a clean clone on two cores (2026-12-24). Over all of them the worst gm/ID error is 13.11 % (sg13_lv_nmos 0.3/0.13, ff_cold, IC 9.93) and the worst current error is 12.54 % (sg13_lv_nmos 0.6/0.15, fs_hot, VBS = -0.8 V). The worst errors of the geometries that the cell draws, and of the references, are given below. Every worst gm/ID error lies near IC = 10, where Eq. 2 falls below the simulated gm/ID.
+The check passes at all 342 fits of the `.ci/run` of commit COMMIT in a clean clone on two cores (2026-12-24). Over all of them the worst gm/ID error is 13.11 % (sg13_lv_nmos 0.3/0.13, ff_cold, IC 9.93) and the worst current error is 12.54 % (sg13_lv_nmos 0.6/0.15, fs_hot, VBS = -0.8 V). The worst errors of the geometries that the cell draws, and of the references, are given below. Every worst gm/ID error lies between IC = 4 and 10, where Eq. 2 falls below the simulated gm/ID.
 
 | Device | W/L (um) | Worst gm/ID error | Corner | IC | Worst current error | Corner |
 |---|---|---|---|---|---|---|
+| sg13_lv_nmos | 0.15/0.13 | 12.63 % | ss_hot | 4.54 | 9.45 % | ff_hot |
 | sg13_lv_nmos | 0.2/0.13 | 12.43 % | ff_cold | 9.84 | 8.07 % | ff_hot |
 | sg13_lv_nmos | 1/1 | 10.60 % | sf_hot | 9.96 | 8.90 % | ss_hot |
 | sg13_lv_pmos | 0.15/0.13 | 9.56 % | ff_hot | 8.18 | 10.98 % | ff_hot |

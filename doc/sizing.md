@@ -5,18 +5,18 @@
 
 | Device | W (um) | L (um) | W/L |
 |---|---|---|---|
-| PD | 0.2 | 0.13 | 1.54 |
+| PD | 0.15 | 0.13 | 1.15 |
 | AX | 0.2 | 0.13 | 1.54 |
 | PU | 0.15 | 0.13 | 1.15 |
 
 | Figure | Value |
 |---|---|
-| PD/AX (cell ratio) | 1.00 |
+| PD/AX (cell ratio) | 0.75 |
 | PU/AX (pull-up ratio) | 0.75 |
 | least PD/AX on the grid that holds the read rows, with this AX and PU | 0.65 |
 | greatest PU/AX on the grid that holds the write rows, with this PD and AX | 1.00 |
-| drawn area | 7.315 um2 |
-| retention leakage per bit | 5.677 pA |
+| drawn area | 6.286 um2 |
+| retention leakage per bit | 5.692 pA |
 
 ## Rows
 
@@ -24,10 +24,10 @@ Each row is judged at its worst corner against its limit moved inwards by the gu
 
 | Row | Limit | Bar with guard band | Model, worst | At | Met |
 |---|---|---|---|---|---|
-| read_snm | at least 100 mV | 115 mV | 176.5 mV | fs_hot | yes |
-| write_margin | at least 200 mV | 230 mV | 298.3 mV | sf_cold | yes |
-| hold_snm | at least 50 mV | 57.5 mV | 181.2 mV | sf_hot | yes |
-| cell_leakage | at most 1 nA | 0.85 nA | 0.005677 nA | tt | yes |
+| read_snm | at least 100 mV | 115 mV | 176.3 mV | fs_hot | yes |
+| write_margin | at least 200 mV | 230 mV | 290.1 mV | sf_cold | yes |
+| hold_snm | at least 50 mV | 57.5 mV | 181.3 mV | fs_hot | yes |
+| cell_leakage | at most 1 nA | 0.85 nA | 0.005692 nA | tt | yes |
 | hold_snm_mc | at least 20 mV | judged by sign-off only (mismatch, which the model lacks) | | | |
 | retention_voltage | at most 350 mV | judged by sign-off only (stretch row) | | | |
 | retention_voltage_mc | at most 350 mV | judged by sign-off only (mismatch, which the model lacks) | | | |
@@ -42,25 +42,25 @@ Read figures at each corner's supply, hold figures and leakage at the retention 
 
 | Corner | Read SNM (mV) | Write margin (mV) | Hold SNM (mV) | Leakage (pA) | Read disturb (mV) | Trip point (mV) | SVNM (mV) | SINM (uA) | WTV (mV) | WTI (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 237.4 | 381.9 | 212.9 | 5.677 | 193.4 | 602.1 | 408.8 | 71.1 | 597.8 | 17.0 |
-| ss_cold | 267.4 | 336.5 | 217.2 | 0.023 | 175.6 | 593.3 | 417.8 | 67.0 | 606.6 | 13.1 |
-| ss_hot | 227.0 | 396.4 | 204.9 | 47.607 | 201.2 | 596.6 | 395.5 | 47.4 | 603.3 | 10.9 |
-| ff_cold | 239.8 | 376.7 | 217.5 | 2.178 | 195.0 | 613.7 | 418.7 | 94.8 | 586.3 | 24.8 |
-| ff_hot | 187.3 | 440.0 | 192.3 | 3799.612 | 223.6 | 612.6 | 388.9 | 59.2 | 586.1 | 20.4 |
-| sf_cold | 279.2 | 298.3 | 197.9 | 0.222 | 179.0 | 634.8 | 455.9 | 75.6 | 565.1 | 21.5 |
-| sf_hot | 236.8 | 355.3 | 181.2 | 598.394 | 206.2 | 628.5 | 422.4 | 53.3 | 571.4 | 18.2 |
-| fs_cold | 229.3 | 411.5 | 184.4 | 0.352 | 188.7 | 584.0 | 395.3 | 85.5 | 616.0 | 15.4 |
-| fs_hot | 176.5 | 477.4 | 185.3 | 925.579 | 217.4 | 587.4 | 370.0 | 52.3 | 611.8 | 12.5 |
+| tt | 243.4 | 374.1 | 213.7 | 5.692 | 193.7 | 592.3 | 398.7 | 65.3 | 607.6 | 17.9 |
+| ss_cold | 278.6 | 329.9 | 219.9 | 0.023 | 172.5 | 591.1 | 418.8 | 62.4 | 608.6 | 13.8 |
+| ss_hot | 234.3 | 389.7 | 205.9 | 48.542 | 199.9 | 591.2 | 391.4 | 44.7 | 608.7 | 11.5 |
+| ff_cold | 243.5 | 366.7 | 219.2 | 2.212 | 192.7 | 597.5 | 404.8 | 87.4 | 602.5 | 26.3 |
+| ff_hot | 185.2 | 432.5 | 194.1 | 4178.128 | 225.4 | 597.1 | 371.8 | 53.3 | 601.0 | 21.3 |
+| sf_cold | 289.2 | 290.1 | 197.0 | 0.220 | 176.9 | 626.7 | 449.9 | 70.0 | 573.2 | 22.5 |
+| sf_hot | 242.7 | 347.3 | 185.0 | 604.474 | 206.2 | 619.4 | 413.3 | 49.8 | 580.5 | 19.1 |
+| fs_cold | 234.7 | 403.5 | 184.6 | 0.340 | 187.0 | 572.9 | 385.9 | 78.6 | 627.1 | 16.3 |
+| fs_hot | 176.3 | 470.4 | 181.3 | 1040.020 | 218.8 | 575.1 | 356.3 | 47.3 | 623.9 | 13.1 |
 
 ## Runners-up
 
 | Rank | Sizes (W/L in um) | PD/AX | PU/AX | Leakage (pA) | Area (um2) |
 |---|---|---|---|---|---|
-| 1 | PD 0.2/0.13, AX 0.2/0.13, PU 0.15/0.13 | 1.00 | 0.75 | 5.677 | 7.315 |
-| 2 | PD 0.2/0.13, AX 0.15/0.13, PU 0.15/0.13 | 1.33 | 1.00 | 5.691 | 7.315 |
-| 3 | PD 0.15/0.13, AX 0.2/0.13, PU 0.15/0.13 | 0.75 | 0.75 | 5.692 | 7.315 |
-| 4 | PD 0.15/0.13, AX 0.15/0.13, PU 0.15/0.13 | 1.00 | 1.00 | 5.706 | 7.315 |
-| 5 | PD 0.25/0.13, AX 0.2/0.13, PU 0.15/0.13 | 1.25 | 0.75 | 6.132 | 7.315 |
+| 1 | PD 0.15/0.13, AX 0.2/0.13, PU 0.15/0.13 | 0.75 | 0.75 | 5.692 | 6.286 |
+| 2 | PD 0.15/0.13, AX 0.15/0.13, PU 0.15/0.13 | 1.00 | 1.00 | 5.706 | 6.286 |
+| 3 | PD 0.2/0.13, AX 0.2/0.13, PU 0.15/0.13 | 1.00 | 0.75 | 5.677 | 6.503 |
+| 4 | PD 0.2/0.13, AX 0.15/0.13, PU 0.15/0.13 | 1.33 | 1.00 | 5.691 | 6.503 |
+| 5 | PD 0.15/0.13, AX 0.25/0.13, PU 0.15/0.13 | 0.60 | 0.60 | 6.148 | 6.329 |
 
 ## Refused candidates
 
@@ -81,5 +81,5 @@ Each fault's figure is the model's at its worst corner, judged against the row's
 
 | Fault | Sizes | Row | Model, worst | At | Limit | Caught by the model |
 |---|---|---|---|---|---|---|
-| access_w_doubled | PD 0.2/0.13, AX 0.4/0.13, PU 0.15/0.13 | read_snm | 122.8 mV | fs_hot | at least 100 mV | no |
-| pullup_w_tripled | PD 0.2/0.13, AX 0.2/0.13, PU 0.45/0.13 | write_margin | 179.2 mV | sf_cold | at least 200 mV | undecided (within 15% of the limit) |
+| access_w_doubled | PD 0.15/0.13, AX 0.4/0.13, PU 0.15/0.13 | read_snm | 117.8 mV | fs_hot | at least 100 mV | no |
+| pullup_w_tripled | PD 0.15/0.13, AX 0.2/0.13, PU 0.45/0.13 | write_margin | 167.9 mV | sf_cold | at least 200 mV | yes |
