@@ -20,6 +20,11 @@ rforce_qb force_qb xdut.qb 1e15
 * are open and every higher level is open too. The 1 % is about three times what sherd/snm.py
 * resolves at that supply. The sweep step of supply / 500 (0.2 %), its TOUCH (0.01 %) and its
 * RISE_SLACK (0.1 %) add up to 0.31 %, which is 0.31 mV at 100 mV and 1.1 mV at 350 mV.
+* Below 0.2 V at the cold corners the cell's currents come near the fA range, where the default
+* gmin of 1e-12 S carries as much. At ss_cold on the extracted cell it lost the DC solution at
+* 180 mV, and gmin of 1e-15 S still moved the figure by two grid steps against 1e-18 S.
+.option gmin=1e-18
+
 .csparam top={vret}
 .csparam bottom=0.02
 .csparam grid=0.005

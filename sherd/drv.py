@@ -15,9 +15,12 @@ and 0.36 % at worst, or 0.36 mV at 100 mV and 1.3 mV at 350 mV, against a thresh
 and 3.5 mV there. A level whose curves cross only once (snm.margins finds no metastable point)
 is closed, with both lobes at zero.
 
-Two sweeps give no figure and raise DrvError: one that does not hold at its top level, so no
-level holds above the figure, and one that still holds at its lowest level, which would only
-bound the retention voltage from above. If the cell holds again at a level below the first
+Three sweeps give no figure and raise DrvError: one that does not hold at its top level, so no
+level holds above the figure, one that still holds at its lowest level, which would only bound
+the retention voltage from above, and one whose lobes fall from more than COLLAPSE thresholds to
+closed within one step. A latch's lobes shrink over many steps before they close, so such a fall
+means that ngspice lost the cell's DC solution at that level (seen at ss_cold with the kit's
+default gmin, where lobes of 55 mV at 185 mV gave way to one crossing at 180 mV). If the cell holds again at a level below the first
 closed one, the figure stays at the first closure from the top, because the supply has to pass
 through the closed level, and the levels that reopened are listed in the result.
 """
@@ -34,6 +37,8 @@ MAX_STEP = 1 / 400
 MAX_GRID = 0.005
 # Supplies of one grid differ by exactly its step, up to the digits that wrdata prints.
 GRID_SLACK = 1e-6
+# Lobes this many thresholds wide just above a closed level are a lost solution, not a closure.
+COLLAPSE = 10
 # snm.margins has no error type of its own for a cell with one crossing, so we know it by this text.
 MONOSTABLE = "not bistable"
 
@@ -135,8 +140,12 @@ def retention(levels):
     if closed is None:
         raise DrvError(f"the cell still holds at the lowest level of {bottom.supply * 1e3:g} mV "
                        f"({_lobes(bottom)}), so the retention voltage lies lower than the sweep reaches")
+    last = levels[closed - 1]
+    if min(last.q_low, last.q_high) > COLLAPSE * last.threshold:
+        raise DrvError(f"the lobes fall from {describe(last)} to {describe(levels[closed])} within one step, "
+                       "which a latch does not do; ngspice most likely lost the cell's DC solution there")
     reopened = tuple(one for one in levels[closed + 1:] if one.open)
-    return Retention(levels[closed - 1].supply, levels, levels[closed], reopened)
+    return Retention(last.supply, levels, levels[closed], reopened)
 
 
 def _lobes(one):

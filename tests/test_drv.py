@@ -109,14 +109,30 @@ def test_top_level_closed():
 # A level that holds again below the first closed one
 
 def test_reopened_level_keeps_the_first_closure(tmp_path):
-    found = retention_file(CASES / "drv_reopen.dat")
-    assert found.drv == pytest.approx(0.100)
-    assert [one.supply for one in found.reopened] == pytest.approx([0.090])
+    found = retention_file(CASES / "drv_reopen_gradual.dat")
+    assert found.drv == pytest.approx(0.095)
+    assert [one.supply for one in found.reopened] == pytest.approx([0.085])
 
-    result = post_on("drv_reopen.dat", tmp_path)
+    result = post_on("drv_reopen_gradual.dat", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert printed_drv(result) == 100.0
-    assert "holds again at 90 mV" in result.stderr
+    assert printed_drv(result) == 95.0
+    assert "holds again at 85 mV" in result.stderr
+
+
+# Lobes that vanish within one step: a lost DC solution, as at ss_cold with the default gmin
+
+def test_collapse_just_inside():
+    assert retention_file(CASES / "drv_collapse_just_inside.dat").drv == pytest.approx(0.095)
+
+
+@pytest.mark.parametrize("case", ["drv_collapse_just_past.dat", "drv_reopen.dat"])
+def test_collapse_fails(case, tmp_path):
+    with pytest.raises(DrvError, match="within one step"):
+        retention_file(CASES / case)
+    result = post_on(case, tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "lost the cell's DC solution" in result.stderr
 
 
 # Inputs that must fail

@@ -65,6 +65,11 @@ CASES = {
     "drv_none.dat": [(40, (0.005, 0.005)), (35, MONOSTABLE)],
     "drv_still_open.dat": [(100, OPEN_LEVEL), (95, (0.2, 0.05))],
     "drv_reopen.dat": [(100, OPEN_LEVEL), (95, MONOSTABLE), (90, (0.1, 0.1)), (85, MONOSTABLE)],
+    # closes gradually, then holds again a step lower
+    "drv_reopen_gradual.dat": [(100, OPEN_LEVEL), (95, (0.02, 0.02)), (90, MONOSTABLE), (85, (0.1, 0.1)), (80, MONOSTABLE)],
+    # the smaller lobe just above and just below COLLAPSE thresholds before one crossing
+    "drv_collapse_just_inside.dat": [(100, OPEN_LEVEL), (95, (0.0999, 0.3)), (90, MONOSTABLE)],
+    "drv_collapse_just_past.dat": [(100, OPEN_LEVEL), (95, (0.3, 0.1001)), (90, MONOSTABLE)],
 }
 
 
