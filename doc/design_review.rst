@@ -59,7 +59,7 @@ Plan review
      - Eq. 28 (about 207 mV) was used as a floor for the data-retention voltage, but a latch still has 14 mV of hold SNM at 0.1 V at tt.
      - medium
      - Report Eq. 28 beside the data-retention voltage and never use it as a bound, and add a 40-sample stretch row for the data-retention voltage.
-     - not covered yet (the drv bench is not built)
+     - The ``drv`` bench runs both stretch rows in every sign-off, and the datasheet prints Eq. 28 beside the figures as the reference's two-device floor. No code uses it.
 
 Second review
 -------------

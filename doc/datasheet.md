@@ -41,12 +41,12 @@ The stretch limit of 5 um² is missed. The attempts so far:
 | The same layout at the first sized devices (PD 0.20) | 3.86 x 1.895 | 7.31 | As above |
 | Thin cell, drawn, at PD 0.20 | 2.99 x 2.175 | 6.50 | The PMOS well margin at the bottom edge and the substrate tie at the top, as described above |
 | Thin cell, drawn, at the chosen PD 0.15 | 2.89 x 2.175 | 6.29 | As above (signed off, this page) |
-| Thin cell with B lowered and C raised, poly stepping between the PMOS columns (not drawn) | about 3.05 x 1.93 | about 5.9 | Worked out by hand from the rule values. The B-C gap must widen to 0.27 um for two poly risers, and the n-well tie no longer fits beside B. A contacted n+ tie needs 0.3 um of diffusion, 0.24 um of well around it and 0.21 um to the PMOS diffusion. |
+| Thin cell with C raised by 0.26 um, so that its VDD contact clears the bottom margin, and the Q and QB poly stepping between the PMOS columns (not drawn) | about 3.12 x 1.93 | about 6.0 | Worked out by hand from the rule values at PD 0.15. Once C rises, the n-well tie no longer fits beside B, so the QB poly contact must move into a B-C gap widened to 0.44 um and the tie goes above C. A contacted n+ tie needs 0.3 um of diffusion, 0.24 um of well around it and 0.21 um to the PMOS diffusion. The gain of about 4 % did not justify the two poly risers. |
 | Thin cell with its contacts shared across the top and bottom edges (not drawn) | about 2.99 x 1.36 | about 4.1 | Worked out by hand. Half contacts and wells that end at the edge fail the kit's deck in a lone cell, and the shared shapes make the bounding box, which is the signed figure, larger than the pitch. It also leaves no room for either tie. |
 
 ### Results
 
-Every figure below is from the netlist extracted with R and C (`parasitics = "rc"`) in the `.ci/run` of commit COMMIT in a clean clone on two cores (2026-12-24). Rows at the retention level run with the cell supply at 0.5 V.
+Every figure below is from the netlist extracted with R and C (`parasitics = "rc"`) in the `.ci/run` of commit 7ca4a63 in a clean clone on two cores (2026-12-24). Rows at the retention level run with the cell supply at 0.5 V.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
@@ -61,21 +61,21 @@ Every figure below is from the netlist extracted with R and C (`parasitics = "rc
 
 | Corner | Read SNM (mV) | Write margin (mV) | Hold SNM at 0.5 V (mV) | SVNM (mV) | SINM (uA) | WTV (mV) | WTI (uA) | DRV (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 218.55 | 387.96 | 210.37 | 398.23 | 56.95 | 606.38 | 14.33 | 65 |
-| ss_cold | 258.37 | 345.24 | 217.93 | 427.06 | 54.77 | 609.44 | 11.12 | 100 |
-| ss_hot | 213.18 | 403.80 | 202.18 | 400.02 | 40.58 | 607.96 | 9.22 | 80 |
-| ff_cold | 213.87 | 380.28 | 217.11 | 390.07 | 71.46 | 600.03 | 21.43 | 50 |
+| tt | 218.56 | 387.96 | 210.37 | 398.24 | 56.95 | 606.38 | 14.33 | 65 |
+| ss_cold | 258.37 | 345.24 | 217.93 | 427.07 | 54.77 | 609.44 | 11.12 | 100 |
+| ss_hot | 213.19 | 403.80 | 202.18 | 400.02 | 40.59 | 607.96 | 9.22 | 80 |
+| ff_cold | 213.87 | 380.28 | 217.11 | 390.07 | 71.47 | 600.03 | 21.43 | 50 |
 | ff_hot | 152.07 | 449.88 | 192.48 | 356.24 | 42.61 | 596.09 | 16.28 | 80 |
 | sf_cold | 267.34 | 305.82 | 197.20 | 454.13 | 61.03 | 573.28 | 18.73 | 105 |
 | sf_hot | 217.42 | 360.84 | 185.27 | 417.55 | 44.36 | 579.34 | 15.42 | 115 |
-| fs_cold | 208.20 | 418.68 | 182.23 | 378.43 | 65.51 | 625.94 | 12.87 | 140 |
-| fs_hot | 148.28 | 487.08 | 176.71 | 347.98 | 39.31 | 621.50 | 10.15 | 140 |
+| fs_cold | 208.20 | 418.68 | 182.23 | 378.43 | 65.52 | 625.94 | 12.87 | 140 |
+| fs_hot | 148.28 | 487.08 | 176.71 | 347.99 | 39.31 | 621.51 | 10.15 | 140 |
 
 The four N-curve figures are stretch rows with no limit. SVNM and SINM are the voltage and the current that Q takes from the stable 0 to the metastable point, and WTV and WTI those from the metastable point to the stable 1, with WTI given as the magnitude of the negative current peak.
 
 ![Read and hold butterflies and the read N-curve at the worst corner of each](cell_worst.png)
 
-The plot is drawn by `doc/cell_plots.py` from the curves of the same figures, left by `signoff run signoff/sherd.toml` in the checkout on 2026-12-24, whose values.csv equals that of the clean clone.
+The plot is drawn by `doc/cell_plots.py` from the curves of the same figures, which that run left in the clean clone.
 
 The leakage row is given at tt only. The same bench on the schematic at the hot corners (`signoff sim signoff/sherd.toml leakage --schematic --at vdd=0.5 --corner C`, not a sign-off, 2026-12-24) reads more than the tt limit at two of them, which matters for the retention current of a large array.
 
@@ -109,7 +109,7 @@ The access fault is caught at these sizes and the pull-up fault is not. The size
 | Fault | Row | Faulted worst | Corner | Cell model | Caught |
 |---|---|---|---|---|---|
 | access_w_doubled (AX 0.40/0.13) | read SNM, at least 100 mV | 88.92 mV | fs_hot | 117.8 mV | yes |
-| pullup_w_tripled (PU 0.45/0.13) | write margin, at least 200 mV | 218.79 mV | sf_cold | 167.9 mV | no |
+| pullup_w_tripled (PU 0.45/0.13) | write margin, at least 200 mV | 219.00 mV | sf_cold | 167.9 mV | no |
 
 ### Benches
 
@@ -141,7 +141,7 @@ The SNM code agrees with a rotated-axes construction done inside ngspice to with
 | WTV | +0.7 % | ff_hot |
 | WTI | +29.8 % | ff_hot |
 
-The model's fault figures are on the wrong side of both limits (review cases CELL-2 and CELL-3): 117.8 mV of read SNM with AX doubled, where the fault run reads 88.92 mV, and 167.9 mV of write margin with PU tripled, where it reads 218.79 mV. The sizing report therefore only warns about faults, and the sign-off's fault runs decide.
+The model's fault figures are on the wrong side of both limits (review cases CELL-2 and CELL-3): 117.8 mV of read SNM with AX doubled, where the fault run reads 88.92 mV, and 167.9 mV of write margin with PU tripled, where it reads 219.00 mV. The sizing report therefore only warns about faults, and the sign-off's fault runs decide.
 
 ## EKV device fit
 
@@ -162,7 +162,7 @@ Voltages are taken in each device's own sense, so the PMOS figures are magnitude
 
 ### Check
 
-The check passes at all 342 fits of the `.ci/run` of commit COMMIT in a clean clone on two cores (2026-12-24). Over all of them the worst gm/ID error is 13.11 % (sg13_lv_nmos 0.3/0.13, ff_cold, IC 9.93) and the worst current error is 12.54 % (sg13_lv_nmos 0.6/0.15, fs_hot, VBS = -0.8 V). The worst errors of the geometries that the cell draws, and of the references, are given below. Every worst gm/ID error lies between IC = 4 and 10, where Eq. 2 falls below the simulated gm/ID.
+The check passes at all 342 fits of the `.ci/run` of commit 7ca4a63 in a clean clone on two cores (2026-12-24). Over all of them the worst gm/ID error is 13.11 % (sg13_lv_nmos 0.3/0.13, ff_cold, IC 9.93) and the worst current error is 12.54 % (sg13_lv_nmos 0.6/0.15, fs_hot, VBS = -0.8 V). The worst errors of the geometries that the cell draws, and of the references, are given below. Every worst gm/ID error lies between IC = 4 and 10, where Eq. 2 falls below the simulated gm/ID.
 
 | Device | W/L (um) | Worst gm/ID error | Corner | IC | Worst current error | Corner |
 |---|---|---|---|---|---|---|
