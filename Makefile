@@ -42,11 +42,10 @@ layouts: $(VENV)/stamp
 	@mkdir -p build/gds
 	$(foreach cell,$(CELLS),$(PY) $(LAYOUT_$(cell)) --out build/gds/$(cell).gds &&) true
 
-# Our own LU.b and wide-metal spacing measurement, beside the kit's deck in sign-off
+# Our own LU.b and wide-metal spacing measurement, beside the kit's deck in sign-off. Every cell that
+# make layouts draws must be there, because check.py fails on a missing GDS.
 rules: $(VENV)/stamp
-	@gds=$$(find build/gds -name '*.gds' 2>/dev/null | sort); \
-	if [ -z "$$gds" ]; then echo "rules: no GDS under build/gds" >&2; exit 1; fi; \
-	$(PY) rules/check.py $$gds
+	$(PY) rules/check.py $(CELLS:%=build/gds/%.gds)
 
 commit-netlists: netlists
 	cp $(NETLISTS) netlists/

@@ -200,3 +200,58 @@ The cell sizing was built with four departures from the plan's model: the leakag
      - low
      - Leakages within 1 % of the lowest one left form a group, ordered by area, so the groups are anchored on their lowest member.
      - ``tests/test_size.py`` (equal leakage and unequal area in both orders)
+
+Review of the compact bitcell, the data-retention voltage and our rule checks
+-----------------------------------------------------------------------------
+
+The bitcell was redrawn as a thin cell, the ``drv`` bench was added and ``rules/check.py`` measures LU.b and the wide-metal spacing. One reviewer who had no part in the work was given the issue, the project's rules for checks and a description of the change, and worked the cases below with its own scripts and runs (2026-12-24, at d7f59d9). It found the nominal cell, both fault sizes and 102 of 112 grid sizes clean in the kit's deck, seven 3 by 3 mirrored arrays clean, 14 sizes matching in LVS, every grid size drawn inside its pitch, and the nine drv figures and the 40-sample figure at tt equal to the datasheet's. It did not run a full sign-off, the fault flows, ``sherd size cell``, LVS of an array, or mismatch at corners other than tt, ss_cold and sf_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R8-1
+     - Every grid candidate with PU 0.2 um and PD and AX at most 0.3 um (432 of 1296) drew the n-well tie's Metal1 0.177 um from the turned half's word-line pad, an M1.b error, and the sizing still scored them by area.
+     - medium
+     - The cell widens until that Metal1 space is met.
+     - ``tests/test_layout.py`` (the space over the whole grid), and the kit's deck run by hand on PU 0.2, 0.23 and 0.45 um at PD 0.15 and 0.3 um, all clean
+   * - R8-2
+     - A cell width that is an odd multiple of 5 nm (PU 0.23 um) put the Metal4 strap off the grid and crashed the script, while ``Cell`` still gave an area.
+     - low
+     - The width is rounded up to 10 nm.
+     - ``tests/test_layout.py``
+   * - R8-3
+     - 27 of 40 mismatch samples at ss_cold failed on a curve that rose by more than the SNM code's slack at 25 mV to 105 mV, below their first closed level, and gmin of 1e-17 or 1e-19 S made the nominal ss_cold sweep fail the same way.
+     - medium
+     - Levels below the first closed one that the SNM code refuses are printed as notes, because they can't move the figure. At or above it they still fail the sweep.
+     - ``tests/test_drv.py`` (a refused level below and above the first closure)
+   * - R8-4
+     - A lost solution from lobes of 7 % of the supply passed, while genuine sweeps reach at most 3.4 % at their last open level.
+     - low
+     - The collapse bound is 5 thresholds.
+     - ``tests/test_drv.py`` (4.99 % and 5.01 %)
+   * - R8-5
+     - A sweep of only 100 mV and 95 mV, and a file whose garbled first row had no header, gave a figure.
+     - low
+     - The post script checks the top level against the retention rail (SIGNOFF_VRET), and a first line is taken as the header only when it holds no number.
+     - ``tests/test_drv.py``
+   * - R8-6
+     - A neighbour 0.2 um and 0.205 um from a 0.5 um Metal1 line in turn, in pieces of 0.6 um over 3 um, passed M1.e in our script (and in the kit's deck).
+     - medium
+     - The stretches that the pairs face on one wide edge are joined before the run is judged.
+     - ``tests/test_rules.py`` (jogged neighbour over 3 um and over 1 um)
+   * - R8-7
+     - p+ under PWell:block counted as a substrate tie, where the kit's deck flags the N+ beside it.
+     - low
+     - Ties leave out PWell:block, and N+ leaves out nSD:block, as in the kit.
+     - ``tests/test_rules.py``
+   * - R8-8
+     - ``make rules`` passed with only an unrelated GDS under build/gds.
+     - low
+     - The target names the GDS of every cell that ``make layouts`` draws, and a missing one fails.
+     - ``make rules`` with the bitcell's GDS moved away, run by hand (exit 2, "does not exist")

@@ -84,21 +84,6 @@ class Cell:
         self.x_tie_n = self.tie_n_left + PSD_TO_N_CONTACT + HALF
         self.tie_n_right = max(self.x_tie_n + REGION, self.tie_n_left + TIE_OVER_PSD)
 
-        # B to C: the diffusion space, widened where the n-well tie needs more well
-        spread = self.tie_n_right + NWELL_OVER_TIE - NWELL_OVER_P - self.wide_p
-        self.c_left = max(self.b_right + ACTIV_SPACE, spread)
-        self.width = self.b_right + self.c_left
-        self.x_c = self.width - self.x_b
-        self.well_right = self.width - self.well_left
-
-        # along: offsets from y0
-        self.gate_low = TO_GATE  # near edge of a gate row
-        self.vss = TO_GATE + pd.l + TO_GATE
-        self.vdd = TO_GATE + pu.l + TO_GATE
-        self.bl = TO_GATE + ax.l + TO_GATE
-        self.pad = PAD_CONTACT  # the poly contact beside a PMOS column's drain
-        pad_top = self.pad + POLY_PAD
-
         # the word line's poly contact in the A-B gap, its Metal1 clear of the storage node's
         self.wl_m1_top = HALF + M1.space
         self.wl = self.wl_m1_top + VIA1_PAD[1] // 2
@@ -109,6 +94,26 @@ class Cell:
                                 self.x_a + M2.width // 2 + M2.space + M2.width // 2))
         if self.x_wl + POLY_PAD + POLY_SPACE > self.x_b - POLY_PAD:
             raise SystemExit("bitcell: no room for the word line's poly contact beside the Q gate contact")
+
+        # B to C: the diffusion space, widened where the n-well tie needs more well or where the tie's
+        # Metal1 would come near the turned half's word line pad. The width stays a multiple of
+        # 10 nm, so that the cell's middle is on the grid.
+        strap_end = self.x_tie_n + HALF + CONT.above_end
+        self.width = max(self.b_right + ACTIV_SPACE,
+                         self.tie_n_right + NWELL_OVER_TIE - NWELL_OVER_P - self.wide_p,
+                         strap_end + M1.space + self.x_wl + VIA1_PAD[0] // 2 - self.b_right) + self.b_right
+        self.width = 2 * GRID * math.ceil(self.width / (2 * GRID))
+        self.c_left = self.width - self.b_right
+        self.x_c = self.width - self.x_b
+        self.well_right = self.width - self.well_left
+
+        # along: offsets from y0
+        self.gate_low = TO_GATE  # near edge of a gate row
+        self.vss = TO_GATE + pd.l + TO_GATE
+        self.vdd = TO_GATE + pu.l + TO_GATE
+        self.bl = TO_GATE + ax.l + TO_GATE
+        self.pad = PAD_CONTACT  # the poly contact beside a PMOS column's drain
+        pad_top = self.pad + POLY_PAD
 
         # n-well tie rows: above the gate contact that sits over C, and far enough below the top
         self.tie_n_low = pad_top + POLY_TO_ACTIV

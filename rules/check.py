@@ -13,6 +13,8 @@ import klayout.db as db
 ACTIV = (1, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+NSD_BLOCK = (7, 21)
+PWELL_BLOCK = (46, 21)
 METALS = {
     "Metal1": (8, 0),
     "Metal2": (10, 0),
@@ -151,9 +153,11 @@ def far_from_ties(n_plus, ties, limit):
 def latchup(layout, top, values):
     dbu = layout.dbu
     limit = values[LATCHUP_KEY]
-    activ, psd, nwell = (region(layout, top, pair) for pair in (ACTIV, PSD, NWELL))
-    n_plus = ((activ - psd) - nwell).merged()
-    ties = ((activ & psd) - nwell).merged()
+    activ, psd, nwell, nsd_block, pwell_block = (
+        region(layout, top, pair) for pair in (ACTIV, PSD, NWELL, NSD_BLOCK, PWELL_BLOCK))
+    # as in the kit, nSD:block keeps Activ from being N+, and p+ over PWell:block ties nothing
+    n_plus = ((activ - psd - nsd_block) - nwell).merged()
+    ties = ((activ & psd) - nwell - pwell_block).merged()
     summary = f"LU.b: {n_plus.count()} N+ areas, {ties.count()} substrate ties"
     if n_plus.is_empty():
         return [], summary, 0
@@ -173,10 +177,12 @@ def latchup(layout, top, values):
 # Wide-metal spacing
 
 def facing(wide, other):
-    """Run of the other edge along the wide one, and the box between the parts of the two that face each other."""
+    """The stretch of the wide edge's line that the other edge faces, as (low, high) along that line, and the
+    box between the parts of the two that face each other; low == high where they don't face."""
     dx, dy = wide.dx(), wide.dy()
     length = math.hypot(dx, dy)
     ux, uy = dx / length, dy / length
+    origin = wide.p1.x * ux + wide.p1.y * uy
 
     def along(point):
         return (point.x - wide.p1.x) * ux + (point.y - wide.p1.y) * uy
@@ -184,7 +190,7 @@ def facing(wide, other):
     t1, t2 = along(other.p1), along(other.p2)
     low, high = max(0.0, min(t1, t2)), min(length, max(t1, t2))
     if high <= low:
-        return 0.0, None
+        return (origin, origin), None
 
     def on_other(t):
         share = (t - t1) / (t2 - t1)
@@ -193,7 +199,15 @@ def facing(wide, other):
     box = db.DBox()
     for point in [db.DPoint(wide.p1.x + t * ux, wide.p1.y + t * uy) for t in (low, high)] + [on_other(low), on_other(high)]:
         box += point
-    return high - low, box
+    return (origin + low, origin + high), box
+
+
+def line_of(edge):
+    """The line an edge lies on, with its direction, so that edges of one side of a wide line share it."""
+    dx, dy = edge.dx(), edge.dy()
+    length = math.hypot(dx, dy)
+    ux, uy = dx / length, dy / length
+    return round(ux, 9), round(uy, 9), round(uy * edge.p1.x - ux * edge.p1.y)
 
 
 def wide_spacing(layout, top, values):
@@ -214,26 +228,38 @@ def wide_spacing(layout, top, values):
         # and the run is the projection of the neighbour onto the wide line's edge, strictly above the limit.
         # The kit measures metal against the wide line in a two-layer check, whose shielding hides two wide
         # lines side by side. We take every pair from a one-layer space check and keep the runs along wide edges.
+        # A neighbour whose edge jogs comes in several pairs, each shorter than the run, so the stretches
+        # that the pairs face on one wide edge are joined before the run is judged.
         half = width_dbu // 2
         wide_edges = metal.sized(-half).sized(half).edges()
-        seen = set()
-        for pair in metal.space_check(space_dbu, min_projection=run_dbu + 1).each():
-            best = (0.0, None)
+        stretches = {}
+        for pair in metal.space_check(space_dbu).each():
             for edge, other in ((pair.first, pair.second), (pair.second, pair.first)):
                 for part in (db.Edges(edge) & wide_edges).each():
-                    best = max(best, facing(part, other), key=lambda found: found[0])
-            overlap, box = best
-            if overlap <= run_dbu:
-                continue
-            key = (box.left, box.bottom, box.right, box.top)
-            if key in seen:
-                continue
-            seen.add(key)
-            violations.append(Violation(
-                name, box * dbu,
-                f"{layer} space {um(pair.distance() * dbu)} um, below {space:g} um, over a run of {um(overlap * dbu)} um "
-                f"beside a line wider than {width:g} um",
-            ))
+                    (low, high), box = facing(part, other)
+                    if high > low:
+                        stretches.setdefault(line_of(part), []).append((low, high, box, pair.distance()))
+        seen = set()
+        for pieces in stretches.values():
+            pieces.sort(key=lambda piece: piece[0])
+            joined = []
+            for low, high, box, distance in pieces:
+                if joined and low <= joined[-1][1] + 1:
+                    last = joined[-1]
+                    joined[-1] = (last[0], max(last[1], high), last[2] + box, min(last[3], distance))
+                else:
+                    joined.append((low, high, db.DBox(box), distance))
+            for low, high, box, distance in joined:
+                # two wide lines face each other, so each stretch shows up once from either side
+                key = (round(box.left), round(box.bottom), round(box.right), round(box.top))
+                if high - low <= run_dbu or key in seen:
+                    continue
+                seen.add(key)
+                violations.append(Violation(
+                    name, box * dbu,
+                    f"{layer} space {um(distance * dbu)} um, below {space:g} um, over a run of {um((high - low) * dbu)} um "
+                    f"beside a line wider than {width:g} um",
+                ))
     return violations, summaries, shapes
 
 

@@ -25,7 +25,7 @@ closed one, the figure stays at the first closure from the top, because the supp
 through the closed level, and the levels that reopened are listed in the result.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -38,7 +38,8 @@ MAX_GRID = 0.005
 # Supplies of one grid differ by exactly its step, up to the digits that wrdata prints.
 GRID_SLACK = 1e-6
 # Lobes this many thresholds wide just above a closed level are a lost solution, not a closure.
-COLLAPSE = 10
+# Over 91 genuine sweeps the smaller lobe at the last open level was at most 3.4 thresholds.
+COLLAPSE = 5
 # snm.margins has no error type of its own for a cell with one crossing, so we know it by this text.
 MONOSTABLE = "not bistable"
 
@@ -66,11 +67,13 @@ class Level:
 
 @dataclass(frozen=True)
 class Retention:
-    """drv is in volts. first_closed is the level just below it, and reopened the open levels under that."""
+    """drv is in volts. first_closed is the level just below it, reopened the open levels under that, and
+    unjudged the levels under it that could not be judged, with the reason."""
     drv: float
     levels: tuple
     first_closed: Level
     reopened: tuple
+    unjudged: tuple = ()
 
 
 def read(path):
@@ -160,4 +163,19 @@ def describe(one):
 
 
 def retention_file(path):
-    return retention(level(supply, curves) for supply, curves in read(path))
+    """As retention(), from the bench's file.
+
+    Below the first closed level ngspice's tolerances (reltol 1e-3 of the node voltage, as large as
+    snm.RISE_SLACK) can leave a curve that the SNM code refuses. Such a level can't change the figure,
+    so it is kept as a note in unjudged; at or above the first closure it fails the sweep."""
+    levels, unjudged = [], []
+    for supply, curves in read(path):
+        try:
+            one = level(supply, curves)
+        except DrvError as error:
+            if all(judged.open for judged in levels):
+                raise
+            unjudged.append(f"{supply * 1e3:g} mV: {error}")
+            continue
+        levels.append(one)
+    return replace(retention(levels), unjudged=tuple(unjudged))

@@ -19,8 +19,8 @@ def read(path, names, error):
         try:
             values = [float(field) for field in fields]
         except ValueError:
-            # the header of wrdata's vector names
-            if number == 1 and not rows:
+            # the header of wrdata's vector names, which holds no number
+            if number == 1 and not any(_number(field) for field in fields):
                 continue
             raise error(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
         if len(values) != len(names):
@@ -31,3 +31,11 @@ def read(path, names, error):
     if not rows:
         raise error(f"{path}: no curve data")
     return np.array(rows)
+
+
+def _number(field):
+    try:
+        float(field)
+    except ValueError:
+        return False
+    return True

@@ -17,16 +17,22 @@ CASES = Path(__file__).resolve().parent / "cases"
 POST = ROOT / "benches" / "drv_post.py"
 
 
-def run_post(folder):
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+def run_post(folder, rail=None):
+    env = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "SIGNOFF_VRET")}
     if folder is not None:
         env["SIGNOFF_DIR"] = str(folder)
+    if rail is not None:
+        env["SIGNOFF_VRET"] = rail
     return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=env, capture_output=True, text=True)
 
 
-def post_on(case, folder):
+def post_on(case, folder, rail=None):
+    """The post script on a case, with the retention rail at the case's top level unless given."""
     shutil.copy(CASES / case, folder / "drv.dat")
-    return run_post(folder)
+    if rail is None:
+        rows = [line.split() for line in (CASES / case).read_text().splitlines()[1:2]]
+        rail = rows[0][1] if rows else "0.5"
+    return run_post(folder, rail)
 
 
 def printed_drv(result):
@@ -135,7 +141,47 @@ def test_collapse_fails(case, tmp_path):
     assert "lost the cell's DC solution" in result.stderr
 
 
+# A level that the SNM code refuses: a note below the first closure, a failure above it
+
+def test_unjudged_level_below_the_first_closure(tmp_path):
+    found = retention_file(CASES / "drv_noise_below.dat")
+    assert found.drv == pytest.approx(0.095)
+    assert len(found.unjudged) == 1 and found.unjudged[0].startswith("85 mV: ")
+    result = post_on("drv_noise_below.dat", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed_drv(result) == 95.0
+    assert "not judged, below the first closed level: 85 mV" in result.stderr
+
+
+def test_unjudged_level_above_the_first_closure(tmp_path):
+    with pytest.raises(DrvError, match="at 95 mV"):
+        retention_file(CASES / "drv_noise_above.dat")
+    assert post_on("drv_noise_above.dat", tmp_path).returncode != 0
+
+
+# The sweep must start at the retention rail
+
+def test_top_level_against_the_rail(tmp_path):
+    assert post_on("drv_low_first.dat", tmp_path, rail="0.095").returncode == 0
+    result = post_on("drv_low_first.dat", tmp_path, rail="0.1")
+    assert result.returncode != 0
+    assert "not at the retention rail of 100 mV" in result.stderr
+
+
+def test_post_without_rail(tmp_path):
+    shutil.copy(CASES / "drv_low_first.dat", tmp_path / "drv.dat")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "SIGNOFF_VRET" in result.stderr
+
+
 # Inputs that must fail
+
+def test_garbled_first_row_without_header(tmp_path):
+    lines = (CASES / "drv_low_first.dat").read_text().splitlines()[1:]
+    (tmp_path / "drv.dat").write_text("\n".join(["0 0.095 0.O95 0.095"] + lines[1:]) + "\n")
+    with pytest.raises(DrvError, match=r":1: not a row of numbers"):
+        retention_file(tmp_path / "drv.dat")
 
 def test_missing_file(tmp_path):
     with pytest.raises(DrvError, match="no such curve file"):
@@ -222,7 +268,7 @@ def test_deck_reaches_both_ends(tt_sweep):
 
     found = drv.retention(levels)
     assert 0.03 < found.drv < 0.35
-    result = run_post(tt_sweep)
+    result = run_post(tt_sweep, "0.5")
     assert result.returncode == 0, result.stderr
     assert printed_drv(result) == pytest.approx(found.drv * 1e3)
 

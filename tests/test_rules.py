@@ -44,7 +44,7 @@ def found(name):
 # Each rule just past its width, space and run, and just inside each of the three in turn.
 # The run cases in both orders (the wide or the narrow line the shorter), the wide line on either side.
 WIDE_PASS = [f"{rule}_{limit}_inside" for rule in ("m1e", "m2e", "m1f", "m2f", "tm2br") for limit in ("width", "space", "run")]
-WIDE_PASS += ["m1e_run_inside_wide_short", "m1e_widening_short", "m1e_both_wide_space_inside"]
+WIDE_PASS += ["m1e_run_inside_wide_short", "m1e_widening_short", "m1e_both_wide_space_inside", "m1e_jogs_run_inside"]
 
 WIDE_FAIL = {
     "m1e_past": [("M1.e", (0.305, 1.005, 0.52, 2.01))],
@@ -54,6 +54,8 @@ WIDE_FAIL = {
     "m1e_both_wide_past": [("M1.e", (0.305, 1.005, 0.52, 2.01))],
     "m1e_both_wide_past_wider_long": [("M1.e", (0.6, 1.005, 0.815, 2.01))],
     "m1e_past_in_child": [("M1.e", (7.99, 20.305, 8.995, 20.52))],
+    # a jogged neighbour, which the kit's deck misses as well
+    "m1e_jogs_past": [("M1.e", (0.5, 0.0, 0.705, 3.0))],
     "m2e_past": [("M2.e", (0.395, 1.005, 0.63, 2.01))],
     "mne_past_metal3_to_5": [(f"M{n}.e", (0.395 + x, 1.005, 0.63 + x, 2.01)) for n, x in [(3, 0), (4, 20), (5, 40)]],
     "m1f_past": [("M1.f", (10.005, 10.005, 10.6, 20.01))],
@@ -89,7 +91,7 @@ def test_wide_metal_just_past_is_flagged_where_it_is(name):
 # reports nothing on rules_lub_long.gds, rules_lub_diagonal_past.gds and rules_lub_two_ties_near_left.gds, because it
 # only flags N+ that doesn't touch the grown ties at all. We flag their far parts. On rules_lub_no_tie.gds and
 # rules_lub_tie_in_nwell.gds both flag the whole N+ square. sg13g2_maximal.drc has no LU.b.
-LATCHUP_PASS = ["lub_inside", "lub_diagonal_inside", "lub_well_tie_far"]
+LATCHUP_PASS = ["lub_inside", "lub_diagonal_inside", "lub_well_tie_far", "lub_nsd_block_far"]
 
 # the true part beyond 20 um of each case
 CORNER = 1 + math.sqrt(20 ** 2 - 14.145 ** 2)
@@ -101,6 +103,7 @@ LATCHUP_FAIL = {
     "lub_two_ties_near_right": (15.0, 0.0, 32.0, 1.0),
     "lub_tie_in_nwell": (0.0, 0.0, 1.0, 1.0),
     "lub_no_tie": (0.0, 0.0, 1.0, 1.0),
+    "lub_tie_in_pwell_block": (0.0, 0.0, 1.0, 1.0),
 }
 
 

@@ -37,12 +37,23 @@ def straight(supply):
     return [(x, supply, y, y) for x, y in zip(grid, out)]
 
 
+def rising(supply):
+    """Both halves rise, which the SNM code refuses as no inverter."""
+    grid = np.linspace(0, supply, POINTS + 1)
+    return [(x, supply, x, x) for x in grid]
+
+
+RISING = "rising"
+
+
 def sweep(levels):
     rows = []
     for millivolts, lobes in levels:
         supply = millivolts * 1e-3
         if lobes is MONOSTABLE:
             rows += straight(supply)
+        elif lobes == RISING:
+            rows += rising(supply)
         else:
             rows += step_pair(supply, lobes[0] * supply, lobes[1] * supply)
     return rows
@@ -68,8 +79,11 @@ CASES = {
     # closes gradually, then holds again a step lower
     "drv_reopen_gradual.dat": [(100, OPEN_LEVEL), (95, (0.02, 0.02)), (90, MONOSTABLE), (85, (0.1, 0.1)), (80, MONOSTABLE)],
     # the smaller lobe just above and just below COLLAPSE thresholds before one crossing
-    "drv_collapse_just_inside.dat": [(100, OPEN_LEVEL), (95, (0.0999, 0.3)), (90, MONOSTABLE)],
-    "drv_collapse_just_past.dat": [(100, OPEN_LEVEL), (95, (0.3, 0.1001)), (90, MONOSTABLE)],
+    "drv_collapse_just_inside.dat": [(100, OPEN_LEVEL), (95, (0.0499, 0.3)), (90, MONOSTABLE)],
+    "drv_collapse_just_past.dat": [(100, OPEN_LEVEL), (95, (0.3, 0.0501)), (90, MONOSTABLE)],
+    # a level the SNM code refuses, below and above the first closure
+    "drv_noise_below.dat": [(100, OPEN_LEVEL), (95, (0.02, 0.02)), (90, MONOSTABLE), (85, RISING)],
+    "drv_noise_above.dat": [(100, OPEN_LEVEL), (95, RISING), (90, (0.02, 0.02)), (85, MONOSTABLE)],
 }
 
 

@@ -12,6 +12,8 @@ DBU = 0.001
 ACTIV = (1, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+NSD_BLOCK = (7, 21)
+PWELL_BLOCK = (46, 21)
 BOUNDARY = (189, 4)
 METAL = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
 
@@ -102,6 +104,16 @@ def wide_cases():
         case.box(METAL["Metal1"], 0.715, 0.0, 0.875, 5.0)
         cases[name] = case
 
+    # a neighbour 0.2 um and 0.205 um from a wide line in turn, in pieces of 0.5 um, over 3 um and over 1 um
+    for name, (start, end) in [("m1e_jogs_past", (0.0, 3.0)), ("m1e_jogs_run_inside", (1.0, 2.0))]:
+        case = Case()
+        case.box(METAL["Metal1"], 0.0, -1.0, 0.5, 4.0)
+        pieces = round((end - start) / 0.5)
+        for index in range(pieces):
+            left = 0.7 + 0.005 * (index % 2)
+            case.box(METAL["Metal1"], left, start + 0.5 * index, left + 0.2, start + 0.5 * (index + 1))
+        cases[name] = case
+
     # the past pair in a child cell, turned by 90 degrees and moved to (10, 20)
     case = Case()
     child = case.layout.create_cell("PAIR")
@@ -162,6 +174,20 @@ def latchup_cases():
     case = Case()
     case.box(ACTIV, 0.0, 0.0, 1.0, 1.0)
     cases["lub_no_tie"] = case
+
+    # p+ over PWell:block ties nothing, and Activ under nSD:block is no N+
+    case = Case()
+    case.box(ACTIV, 0.0, 0.0, 1.0, 1.0)
+    tie(case, 3.0, 0.0, 4.0, 1.0)
+    case.box(PWELL_BLOCK, 2.0, -1.0, 5.0, 2.0)
+    cases["lub_tie_in_pwell_block"] = case
+
+    case = Case()
+    tie(case, 0.0, 0.0, 1.0, 1.0)
+    case.box(ACTIV, 3.0, 0.0, 4.0, 1.0)
+    case.box(ACTIV, 40.0, 0.0, 41.0, 1.0)
+    case.box(NSD_BLOCK, 39.0, -1.0, 42.0, 2.0)
+    cases["lub_nsd_block_far"] = case
     return cases
 
 

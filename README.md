@@ -29,7 +29,7 @@ Beside those it needs Python 3.11 or newer, GNU make and the IHP SG13G2 kit unde
     make         # fit and check the device model, size the cell, build every view, confirm the sizes and sign off
     make test    # every layout and netlist built from source, our own rule checks, unit tests, the device fit and its check, the sizing and its confirmation, then `signoff run signoff/sherd.toml`
 
-Both create the virtual environment on a fresh machine. `make views` builds only the netlists and layouts from `design/sizes.toml`, which is what a planted size fault uses. `make rules` runs our own LU.b and wide-metal spacing measurement (`rules/check.py`) on every layout under build/gds. `make` also copies the fresh netlists, sizes, sizing report and confirmation into `netlists/`, `design/` and `doc/`, where they are committed. `make test` leaves those alone and writes its own under build/, and the sign-off's rebuilt check compares the two.
+Both create the virtual environment on a fresh machine. `make views` builds only the netlists and layouts from `design/sizes.toml`, which is what a planted size fault uses. `make rules` runs our own LU.b and wide-metal spacing measurement (`rules/check.py`) on the layout of every cell that `make layouts` draws. `make` also copies the fresh netlists, sizes, sizing report and confirmation into `netlists/`, `design/` and `doc/`, where they are committed. `make test` leaves those alone and writes its own under build/, and the sign-off's rebuilt check compares the two.
 
 The EKV fit has three steps, which `make fit-check` runs in order.
 

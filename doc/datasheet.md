@@ -86,7 +86,7 @@ The leakage row is given at tt only. The same bench on the schematic at the hot 
 
 ### Data-retention voltage
 
-The `drv` bench steps the cell supply and both bitlines down from the retention rail (0.5 V) to 20 mV in 5 mV steps, with the word line off, and writes the hold butterfly of one cell at each level. `sherd/drv.py` calls a lobe open when its margin is at least 1 % of that level's supply, which is about three times what the SNM code resolves there. The figure is the lowest level at which both lobes are open and every level above it is open too. A sweep in which no level holds, or one that still holds at 20 mV, gives no figure and fails.
+The `drv` bench steps the cell supply and both bitlines down from the retention rail (0.5 V) to 20 mV in 5 mV steps, with the word line off, and writes the hold butterfly of one cell at each level. `sherd/drv.py` calls a lobe open when its margin is at least 1 % of that level's supply, which is about three times what the SNM code resolves there. The figure is the lowest level at which both lobes are open and every level above it is open too. A sweep in which no level holds, one that still holds at 20 mV, one that does not start at the retention rail, or one whose lobes fall from more than 5 % of the supply to closed within one step gives no figure and fails. The last case is a lost DC solution, not a closure: with ngspice's default gmin the extracted cell at ss_cold went from lobes of 55 mV at 185 mV to one crossing at 180 mV, so the deck sets gmin to 1e-18 S. Below the first closed level, ngspice's tolerances can leave a curve that the SNM code refuses (in a review run, 27 of 40 mismatch samples at ss_cold). Such levels can't move the figure, so they are printed as notes.
 
 Over 40 mismatch samples at tt the figure has a mean of 95.6 mV and a sigma of 15.9 mV, so mean + 3 sigma is 143.45 mV (signoff reports mean - 3 sigma and mean + 3 sigma, 47.80 mV and 143.45 mV). The worst corner, 140 mV, and the mismatch figure both leave the 0.5 V rail more than three times the data-retention voltage.
 
@@ -100,7 +100,7 @@ Eq. 28 of "Ultra-Low-Voltage IC Design Methods" gives, for two stacked devices i
 
 ### Own rule checks
 
-Besides the kit's deck, which the sign-off runs, `rules/check.py` measures latch-up rule LU.b and the wide-metal spacing rules on every layout that `make views` builds, with the values from the kit's rule file, and `make test` fails on any violation. It flags every part of an N+ area outside the n-well that lies farther than 20 um from a substrate tie, never passing such a part and flagging at most 3.5 nm early. The kit's deck only flags an N+ shape with no tie near any part of it. For wide metal it also catches two wide lines placed too close together, which the kit's deck misses because each wide line shields its neighbour from the check. The cases and the comparison with the kit's deck are in `tests/test_rules.py`. The bitcell passes with no violation.
+Besides the kit's deck, which the sign-off runs, `rules/check.py` measures latch-up rule LU.b and the wide-metal spacing rules on every layout that `make views` builds, with the values from the kit's rule file, and `make test` fails on any violation. It flags every part of an N+ area outside the n-well that lies farther than 20 um from a substrate tie, never passing such a part and flagging at most 3.5 nm early. The kit's deck only flags an N+ shape with no tie near any part of it. For wide metal it also catches two wide lines placed too close together, which the kit's deck misses because each wide line shields its neighbour from the check. It also joins the stretches of a neighbour whose edge jogs, which the kit's deck misses as well, and it leaves out ties under PWell:block and Activ under nSD:block as the kit does. The cases and the comparison with the kit's deck are in `tests/test_rules.py`. The bitcell passes with no violation.
 
 ### Planted faults
 
