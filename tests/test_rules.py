@@ -1,20 +1,26 @@
 """Our LU.b and wide-metal spacing checks (rules/check.py) on the drawn cases of tests/cases/rules_cases.py."""
+import atexit
 import importlib.util
 import json
 import math
 import os
 import random
+import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
+# The project commits no GDS, so the cases are drawn afresh for each run by the committed script.
+CASES = Path(tempfile.mkdtemp(prefix="rules_cases_"))
+atexit.register(shutil.rmtree, CASES, ignore_errors=True)
 SCRIPT = ROOT / "rules" / "check.py"
-DRAW = CASES / "rules_cases.py"
+DRAW = Path(__file__).resolve().parent / "cases" / "rules_cases.py"
+subprocess.run([sys.executable, str(DRAW), "--out", str(CASES)], check=True, capture_output=True)
 RULE_FILE = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
 
 # The grown ties may flag N+ this much short of 20 um, and never pass N+ beyond it
@@ -64,8 +70,8 @@ WIDE_FAIL = {
     "tm2br_past": [("TM2.bR", (5.005, 50.005, 10.0, 100.01))],
 }
 
-# The kit's main deck, run by hand on every metal case with
-#   klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc -rd input=tests/cases/rules_CASE.gds
+# The kit's main deck, run by hand on every metal case, drawn by `python tests/cases/rules_cases.py --out DIR`, with
+#   klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc -rd input=DIR/rules_CASE.gds
 #     -rd report=/tmp/x.lyrdb -rd topcell=TOP -rd tables="metal1 metaln topmetal2" -rd no_feol=true -rd no_beol=true
 #     -rd run_mode=flat -rd threads=1
 # reports the same rule at the same place on every case below that we fail, and nothing on the cases we pass,
@@ -86,7 +92,7 @@ def test_wide_metal_just_past_is_flagged_where_it_is(name):
 # LU.b
 
 # The kit's main deck, run by hand with
-#   klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc -rd input=tests/cases/rules_lub_long.gds
+#   klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc -rd input=DIR/rules_lub_long.gds
 #     -rd report=/tmp/x.lyrdb -rd topcell=TOP -rd tables=latchup -rd no_feol=true -rd no_beol=true -rd run_mode=flat -rd threads=1
 # reports nothing on rules_lub_long.gds, rules_lub_diagonal_past.gds and rules_lub_two_ties_near_left.gds, because it
 # only flags N+ that doesn't touch the grown ties at all. We flag their far parts. On rules_lub_no_tie.gds and
@@ -214,7 +220,7 @@ def test_missing_rule_file_fails(tmp_path):
 
 # The committed cases
 
-def test_committed_cases_are_what_the_script_draws(tmp_path):
+def test_cases_are_drawn_the_same_each_time(tmp_path):
     subprocess.run([sys.executable, str(DRAW), "--out", str(tmp_path)], check=True, capture_output=True)
     drawn = sorted(path.name for path in tmp_path.glob("rules_*.gds"))
     assert drawn == sorted(path.name for path in CASES.glob("rules_*.gds"))

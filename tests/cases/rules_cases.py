@@ -227,7 +227,7 @@ def draw(out):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", type=Path, default=HERE)
+    parser.add_argument("--out", type=Path, required=True, help="folder for the cases (the project commits no GDS)")
     draw(parser.parse_args().out)
 
 
