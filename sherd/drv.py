@@ -20,9 +20,10 @@ level holds above the figure, one that still holds at its lowest level, which wo
 the retention voltage from above, and one whose lobes fall from more than COLLAPSE thresholds to
 closed within one step. A latch's lobes shrink over many steps before they close, so such a fall
 means that ngspice lost the cell's DC solution at that level (seen at ss_cold with the kit's
-default gmin, where lobes of 55 mV at 185 mV gave way to one crossing at 180 mV). If the cell holds again at a level below the first
-closed one, the figure stays at the first closure from the top, because the supply has to pass
-through the closed level, and the levels that reopened are listed in the result.
+default gmin, where lobes of 55 mV at 185 mV gave way to one crossing at 180 mV). If the cell
+holds again at a level below the first closed one, the figure stays at the first closure from
+the top, because the supply has to pass through the closed level, and the levels that reopened
+are listed in the result.
 """
 
 from dataclasses import dataclass, replace
