@@ -89,21 +89,20 @@ def test_recorded_lobes_are_read_exactly():
 
 # Sweeps that give no figure
 
-def test_no_level_holds(tmp_path):
-    with pytest.raises(DrvError, match="holds at no level from 40 mV down to 35 mV"):
-        retention_file(CASES / "drv_none.dat")
-    result = post_on("drv_none.dat", tmp_path)
+# The collapse cases are lost DC solutions, as at ss_cold with the default gmin.
+@pytest.mark.parametrize("case, message", [
+    ("drv_none.dat", "holds at no level from 40 mV down to 35 mV"),
+    ("drv_still_open.dat", "still holds at the lowest level of 95 mV"),
+    ("drv_collapse_just_past.dat", "within one step, .* lost the cell's DC solution"),
+    ("drv_reopen.dat", "within one step, .* lost the cell's DC solution"),
+])
+def test_sweep_without_figure(case, message, tmp_path):
+    with pytest.raises(DrvError, match=message):
+        retention_file(CASES / case)
+    result = post_on(case, tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "holds at no level" in result.stderr
-
-
-def test_still_open_at_the_lowest_level(tmp_path):
-    with pytest.raises(DrvError, match="still holds at the lowest level of 95 mV"):
-        retention_file(CASES / "drv_still_open.dat")
-    result = post_on("drv_still_open.dat", tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
+    assert re.search(message, result.stderr)
 
 
 def test_top_level_closed():
@@ -125,20 +124,10 @@ def test_reopened_level_keeps_the_first_closure(tmp_path):
     assert "holds again at 85 mV" in result.stderr
 
 
-# Lobes that vanish within one step: a lost DC solution, as at ss_cold with the default gmin
+# Lobes that shrink to 4.99 % of the supply before closing are a genuine closure
 
 def test_collapse_just_inside():
     assert retention_file(CASES / "drv_collapse_just_inside.dat").drv == pytest.approx(0.095)
-
-
-@pytest.mark.parametrize("case", ["drv_collapse_just_past.dat", "drv_reopen.dat"])
-def test_collapse_fails(case, tmp_path):
-    with pytest.raises(DrvError, match="within one step"):
-        retention_file(CASES / case)
-    result = post_on(case, tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "lost the cell's DC solution" in result.stderr
 
 
 # A level that the SNM code refuses: a note below the first closure, a failure above it

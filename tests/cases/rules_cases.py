@@ -156,12 +156,13 @@ def latchup_cases():
         case.box(ACTIV, 0.0, 0.0, 50.0, 1.0)
         cases[name] = case
 
-    # P+ inside the n-well is no substrate tie
-    case = Case()
-    case.box(ACTIV, 0.0, 0.0, 1.0, 1.0)
-    tie(case, 3.0, 0.0, 4.0, 1.0)
-    case.box(NWELL, 2.0, -1.0, 5.0, 2.0)
-    cases["lub_tie_in_nwell"] = case
+    # P+ inside the n-well or over PWell:block is no substrate tie
+    for name, layer in [("lub_tie_in_nwell", NWELL), ("lub_tie_in_pwell_block", PWELL_BLOCK)]:
+        case = Case()
+        case.box(ACTIV, 0.0, 0.0, 1.0, 1.0)
+        tie(case, 3.0, 0.0, 4.0, 1.0)
+        case.box(layer, 2.0, -1.0, 5.0, 2.0)
+        cases[name] = case
 
     # N+ inside the n-well (a well tie) 45 um from the substrate tie is not checked
     case = Case()
@@ -175,13 +176,7 @@ def latchup_cases():
     case.box(ACTIV, 0.0, 0.0, 1.0, 1.0)
     cases["lub_no_tie"] = case
 
-    # p+ over PWell:block ties nothing, and Activ under nSD:block is no N+
-    case = Case()
-    case.box(ACTIV, 0.0, 0.0, 1.0, 1.0)
-    tie(case, 3.0, 0.0, 4.0, 1.0)
-    case.box(PWELL_BLOCK, 2.0, -1.0, 5.0, 2.0)
-    cases["lub_tie_in_pwell_block"] = case
-
+    # Activ under nSD:block is no N+
     case = Case()
     tie(case, 0.0, 0.0, 1.0, 1.0)
     case.box(ACTIV, 3.0, 0.0, 4.0, 1.0)
