@@ -3,22 +3,29 @@
 PYTHON_BASE ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := sherd_bitcell
+CELLS := sherd_bitcell sherd_precharge sherd_write_driver sherd_sense sherd_row_driver
 LAYOUT_sherd_bitcell := layout/bitcell.py
+LAYOUT_sherd_precharge := layout/precharge.py
+LAYOUT_sherd_write_driver := layout/write_driver.py
+LAYOUT_sherd_sense := layout/sense.py
+LAYOUT_sherd_row_driver := layout/row_driver.py
 
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-SWEEP_SOURCES := design/sizes.toml design/search.toml signoff/sherd.limits.toml sherd/sweep.py sherd/spice.py sherd/corners.py sherd/sizes.py
+SWEEP_SOURCES := design/sizes.toml design/search.toml signoff/sherd.limits.toml sherd/sweep.py sherd/spice.py sherd/corners.py sherd/sizes.py sherd/periphery.py
 FIT_SOURCES := sherd/ekv.py sherd/fit.py
 
 # Runs a recipe line and prints its wall time, for the CI log.
 timed = @start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv views netlists layouts rules commit-netlists sweeps fit fit-check size confirm signoff test unit clean
+.PHONY: all venv views netlists layouts rules commit-netlists sweeps fit fit-check size extract size-periphery confirm signoff test unit clean
 
-# Sizing first, then the views of the new sizes, their confirmation and the sign-off
+# Sizing first, then the views of the new sizes, their confirmation and the sign-off. The periphery is
+# sized on the loads of the drawn bitcell, so it follows the cell's views.
 all:
 	$(MAKE) --no-print-directory fit-check
 	$(MAKE) --no-print-directory size
+	$(MAKE) --no-print-directory commit-netlists layouts
+	$(MAKE) --no-print-directory size-periphery
 	$(MAKE) --no-print-directory commit-netlists layouts
 	$(MAKE) --no-print-directory rules
 	$(MAKE) --no-print-directory confirm
@@ -72,6 +79,15 @@ size: fit
 	cmp -s build/size/sizes.toml design/sizes.toml || cp build/size/sizes.toml design/sizes.toml
 	cmp -s build/size/sizing.md doc/sizing.md || cp build/size/sizing.md doc/sizing.md
 
+# The extracted bitcell, on which the periphery's loads are measured
+extract: views
+	signoff extract signoff/sherd.toml sherd_bitcell
+
+size-periphery: extract
+	$(PY) -m sherd size periphery --out build/size
+	cmp -s build/size/sizes.toml design/sizes.toml || cp build/size/sizes.toml design/sizes.toml
+	cmp -s build/size/periphery.md doc/periphery.md || cp build/size/periphery.md doc/periphery.md
+
 # Benches on the schematic of the sizes beside the model's figures
 confirm: netlists
 	$(PY) -m sherd confirm --model build/size/model.json --out build/confirm/confirm.md
@@ -92,6 +108,8 @@ test:
 	$(call timed,sweeps and fit,$(MAKE) --no-print-directory fit)
 	$(call timed,fit check,$(MAKE) --no-print-directory fit-check)
 	$(call timed,cell sizing,$(PY) -m sherd size cell --out build/size)
+	$(call timed,bitcell extraction,signoff extract signoff/sherd.toml sherd_bitcell)
+	$(call timed,periphery sizing,$(PY) -m sherd size periphery --sizes build/size/sizes.toml --out build/size)
 	$(call timed,confirmation,$(PY) -m sherd confirm --model build/size/model.json --out build/confirm/confirm.md)
 	$(call timed,signoff,signoff run signoff/sherd.toml)
 

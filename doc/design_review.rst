@@ -79,12 +79,87 @@ These cases came from a second reading of the plan and the specification, withou
      - Each dwell of the 1.3 us bench is about 330 ns, so the bitlines are still charged when the array wakes. After a real sleep a bitline leaks to near 0 V. If the first precharge, on a rail that is still rising, leaves it low, the word line writes a 0 into a cell that stores 1. Every row would still pass.
      - high
      - The macro bench pulls every bitline to VSS during the dwell and releases it just before SLEEP falls. If a read then fails, the word lines are held off after wake until the bitlines are precharged.
-     - ``tests/cases/r2_1_discharged_bitlines.sp`` on the schematic bitcell (2026-12-23): a 5 ns word line onto both bitlines at 0 V to 0.35 V loses a stored 1 at fs_hot (and at some levels at tt and ss_cold), from 0.4 V the cell keeps it at ss_cold, tt, ff_hot, fs_hot and sf_cold. The macro is not built, so the case is not covered yet. The rule is in the macro's description (``doc/sram8x8.md``) and the case stands under ``sherd:spec:pattern_errors`` in ``signoff/pending``.
+     - ``tests/cases/r2_1_discharged_bitlines.sp`` on the schematic bitcell (2026-12-23): a 5 ns word line onto both bitlines at 0 V to 0.35 V loses a stored 1 at fs_hot (and at some levels at tt and ss_cold), from 0.4 V the cell keeps it at ss_cold, tt, ff_hot, fs_hot and sf_cold. The fix was replaced by a precharge held on through retention (R3-1), so the bitlines never discharge and the bench forces none.
    * - R2-2
      - WLE falls on the same edge at which a synchronous sequencer changes ADDR, DIN and WE. If the new address reaches the row gates first, another word opens while the bitlines still carry the written data. Ascending writes hide the damage, so the bench passes.
      - high
      - The port table requires ADDR, DIN and WE to hold until every word line is low, with the time measured at the slowest corner, and the sequencer changes them only after that time. The bench also writes in a non-ascending order.
-     - ``tests/cases/r2_2_word_line_glitch.sp`` on the schematic bitcell (2026-12-23): with BL at 0 and BLB at 1.2 V, a word-line pulse of 20 ps between 20 ps edges flips the cell at tt, ff_hot, ff_cold and fs_hot, and 40 ps does at ss_cold and sf_cold. The macro and sequencer are not built, so the case is not covered yet. The rule is in the macro's description (``doc/sram8x8.md``) and the case stands under ``sequencer:icarus`` and ``sherd:spec:pattern_errors`` in ``signoff/pending``.
+     - ``tests/cases/r2_2_word_line_glitch.sp`` on the schematic bitcell (2026-12-23): with BL at 0 and BLB at 1.2 V, a word-line pulse of 20 ps between 20 ps edges flips the cell at tt, ff_hot, ff_cold and fs_hot, and 40 ps does at ss_cold and sf_cold. The row driver takes WLE in its last stage, and the hold time after WLE falls is 0.125 ns at ss_cold on a 0.6 V rail (schematic ``row_driver`` bench, in ``doc/sram8x8.md``). The sequencer that keeps to it is not built, so the case stands under ``sequencer:icarus`` in ``signoff/pending``. The non-ascending write order was dropped for the stray count of R3-5.
+
+Review of the macro changes
+---------------------------
+
+*Design review of the SHERD plan*, section "Review of the macro changes", records five cases found in the changed macro plan by one reviewer with schematic-level decks. The macro, the power switches and the sequencer are not built yet, so most of these are covered only in part. The last column says what exists in this repository now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-1
+     - The macro's description told the bench to pull every bitline to VSS during the dwell. With the precharge forced on, that draws 6.1 uA at tt (24 uA at ff_hot) from VRET through the clamp, VDDA sits 47 mV to 113 mV below VRET, and ``bitline_drop_mv`` fails by construction.
+     - medium
+     - The bench never forces a bitline. The forced precharge removes the discharged-bitline wake.
+     - The rule is gone from ``doc/sram8x8.md``, which now says that the bench forces no bitline. ``sherd_precharge`` is signed off, and the input gating that holds PRE_N low in retention is specified there. The ``array_wake`` bench and ``bitline_drop_mv`` come with the macro, so the case is not covered by a run yet.
+   * - R3-2
+     - ``retention_na`` as an instantaneous sample of I(VRET) at the end of the dwell reads the trapezoidal rule's ringing on the rail capacitance, 5.1 nA of the wrong sign at tt against 0.43 nA of leakage.
+     - medium
+     - The figure is the average of the current from VDD and VRET together over the last 50 ns of the dwell, with gear integration, checked once against 64 times ``cell_na`` plus the periphery's leakage from an operating point.
+     - not covered yet (the macro bench is not built)
+   * - R3-3
+     - The header that the droop row needs (10 um to 20 um at L = 0.13 um) leaks 37 nA to 83 nA at sf_hot, as much as the 64 cells draw, so VDD feeds VRET backwards through the clamp.
+     - medium
+     - The header is sized for the droop and for a leakage below the array's at every hot corner with VDD at 1.32 V, W and L together, and the bench prints ``vret_na``, which must be positive.
+     - not covered yet (the power switches are not built)
+   * - R3-4
+     - The clamp's source at VRET raises its threshold to about 0.585 V at ss_cold, so at VDD = 1.08 V a 0.5/0.13 clamp needs 1.27 us to reach 505 mV.
+     - medium
+     - The clamp is sized and the dwell set at ss_cold with VDD at 1.08 V, and the crossing study adds slow, cold and low supply.
+     - not covered yet (the power switches are not built)
+   * - R3-5
+     - A write that spills into another word is invisible at read-back, and counting only overlaps of two word lines misses a second line that rises after the first has fallen.
+     - medium
+     - The bench counts stray word lines, any excursion above 20 % of VDDA outside the addressed window, which must be 0.
+     - In part: the ``row_driver`` bench prints the largest excursion of a row's word line outside its windows, over a cycle that addresses another row and across the address changes (row ``row_stray``, at most 20 %, signed off at ss_cold and ff_hot). The macro bench's ``wl_strays`` over all eight rows comes with the macro.
+
+Review of the periphery and its input gating
+--------------------------------------------
+
+The plan left open where retention forces the word lines and WE off and the precharge on, and where the row decoder's address complements are made. The periphery cells were built to take every control from a VDD-domain gating in ``sherd_power``, once for the whole macro, as ``doc/sram8x8.md`` describes. One reviewer who had no part in the work was given the specification, the plan's sections "Operating conditions" and "The macro", and a description of the change with the netlists at their first sizes (2026-12-24). It simulated the whole 8x8 macro on 64 extracted bitcells with stand-ins of kit devices for the gating, the header (16/0.13) and the clamp (4/0.13), and ideal break-before-make gate sources. It found normal reads and writes correct at tt and at 1.08 V and 1.32 V at the extreme corners, no stray word line with VDDA fixed from 0.5 V to 0.8 V or on a 50 ns ramp, the bitlines within 1.2 mV of VDDA at the end of a dwell, a hold time of 0.27 ns to 0.45 ns against the 2 ns budget, and no path added at power-up with VRET present and VDD absent. It did not run mismatch, the extracted periphery, the real ``sherd_power`` or the wake at sf_hot and ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P9-1
+     - ADDR and DIN reached the decoders and the data inverters on VDDA ungated. A sequencer cycling them during retention drew 572 nA from VRET at tt (0.16 nA with them still), 395 nA at ss_cold and 878 nA at ff_hot at 1.32 V, with pulses of up to 8.4 uA flowing back into VRET.
+     - medium
+     - ``sherd_power`` gates both address polarities and DIN with SLEEP, so every row driver sees its literals at 0 and every write driver DIN at 0 in retention.
+     - The gating table of ``doc/sram8x8.md``. The cells did not change. The case stands open until ``sherd_power`` and the macro bench exist, under ``sherd:spec:rail_retention`` in ``signoff/pending``.
+   * - P9-2
+     - The sense's NOR on VDD takes READ_N from VDDA. At VDDA = 0.6 V and ff_hot, a stored 0 read DOUT = 0.69 V with 13.8 uA through the gate, and on a 50 ns wake ramp the first read came out mid-rail although the bitline was already at 7 mV. DOUT crossed half of VDD only above VDDA = 0.57 V to 0.65 V.
+     - medium
+     - The NOR is skewed: NMOS from 0.3 um to 0.6 um and series PMOS from 0.6 um to 0.3 um. DOUT of a 0 is then right from VDDA = 0.47 V to 0.58 V over the nine corners, close to the retention level itself, and the NOR's leakage from VDD in retention is about halved. A level shifter was considered and not taken, because its NMOS driven from a 0.6 V rail cannot overturn PMOS driven from VDD, so it would read later in the wake, not earlier.
+     - The ``sense`` bench prints ``low_rail_mv`` (row ``sense_rail``, at most 600 mV, at ss_cold and ff_hot after extraction). ``tests/test_periphery_benches.py`` checks the figure by hand on an ideal sense (600 mV).
+   * - P9-3
+     - A SLEEP edge inside the WLE window truncates a write, and the plan gives SLEEP no timing rule.
+     - low
+     - SLEEP changes only at the start of a cycle, as ADDR, DIN and WE do.
+     - The cycle table of ``doc/sram8x8.md``. The sequencer that keeps to it is not built (``sequencer:icarus``).
+   * - P9-4
+     - The eight sense NORs leak 8.7 nA each from VDD in retention at ff_hot and 1.32 V, about 70 nA next to the array's 250 nA.
+     - low
+     - The NOR's series PMOS is halved in width (P9-2).
+     - The macro bench's ``retention_na`` will measure it; not covered by a run yet.
 
 Review of the EKV device fit
 ----------------------------

@@ -1,6 +1,5 @@
 """Draws the SHERD 6T bitcell from the sizes file."""
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -16,7 +15,6 @@ from draw import (  # noqa: E402
     POLY_SPACE, POLY_TO_ACTIV, PSD_AREA, PSD_OVER_P_CONTACT, PSD_OVER_P_IN_NWELL, PSD_OVER_P_IN_PWELL,
     PSD_OVER_PGATE, PSD_OVER_TIE, PSD_TO_N_CONTACT, PSD_TO_N_IN_NWELL, PSD_TO_NGATE, TIE_OVER_PSD, Gate, on_grid,
 )
-from sherd import sizes  # noqa: E402
 
 NAME = "sherd_bitcell"
 
@@ -319,18 +317,7 @@ def build(pd, ax, pu):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", required=True, help="GDS file to write")
-    parser.add_argument("--sizes", default=str(sizes.SIZES), help="sizes file (default design/sizes.toml)")
-    args = parser.parse_args(argv)
-    try:
-        table = sizes.load(args.sizes)
-        devices = [sizes.device(table, "bitcell", name) for name in ("pd", "ax", "pu")]
-    except sizes.SizesError as error:
-        raise SystemExit(str(error)) from None
-    canvas, cell = build(*devices)
-    canvas.write(args.out)
-    print(f"{NAME}: {cell.width / 1000:g} x {cell.height / 1000:g} um, {cell.area:.3f} um2 -> {args.out}")
+    draw.command(NAME, "bitcell", build, __doc__, argv)
 
 
 if __name__ == "__main__":

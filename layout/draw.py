@@ -1,5 +1,6 @@
 """Layers, rules and device generators for SHERD layouts on IHP SG13G2, in integer nm."""
 
+import argparse
 import json
 import math
 import os
@@ -7,6 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
+
+from sherd import sizes
 
 DBU = 0.001
 GRID = 5
@@ -404,3 +407,23 @@ def well_tie(canvas, x, y):
 def label(canvas, metal, text, x, y):
     """A net label on a metal's text purpose, which the extraction reads as a port."""
     canvas.text(TEXT[metal], text, x, y)
+
+
+# Command line
+
+def command(name, block, build, description, argv=None):
+    """Draws cell `name` from the sizes of `block`, in the order of sizes.MODELS, and writes its GDS."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", required=True, help="GDS file to write")
+    parser.add_argument("--sizes", default=str(sizes.SIZES), help="sizes file (default design/sizes.toml)")
+    args = parser.parse_args(argv)
+    try:
+        table = sizes.load(args.sizes)
+        devices = [sizes.device(table, block, device) for device in sizes.MODELS[block]]
+    except sizes.SizesError as error:
+        raise SystemExit(str(error)) from None
+    canvas, _ = build(*devices)
+    canvas.write(args.out)
+    box = canvas.cell.bbox()
+    print(f"{name}: {box.width() / 1000:g} x {box.height() / 1000:g} um, "
+          f"{box.width() * box.height() / 1e6:.3f} um2 -> {args.out}")

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from . import cell, confirm, corners, ekv, fit, netlist, size, sizes, spice, sweep
+from . import cell, confirm, corners, ekv, fit, loads, netlist, periphery, size, sizes, spice, sweep
 
 
 def cores():
@@ -14,10 +14,28 @@ def cores():
 def plan(args):
     chosen = corners.pick(corners.load(args.limits), args.corner)
     grid = sizes.load_grid(args.search) if args.search else None
-    return sweep.plan(sizes.load(args.sizes), chosen, grid)
+    extra = periphery.search_geometries(args.search) if args.search else set()
+    return sweep.plan(sizes.load(args.sizes), chosen, grid, extra)
+
+
+def periphery_command(args):
+    netlists = [os.path.join(args.netlists, f"{name}.spice") for name in ("sherd_precharge", "sherd_write_driver", "sherd_sense")]
+    work = os.path.join(args.out or str(size.OUT), "loads")
+    result = periphery.size_periphery(args.fit, args.limits, args.search, args.sizes, args.bitcell, netlists, work)
+    for choice in result[1]:
+        print(f"{choice.block}: {', '.join(choice.devices)} {periphery.size_text(choice)}, "
+              f"{choice.figure} {choice.worst:.3g} {choice.unit} at {choice.corner}")
+    targets = (args.sizes, args.report)
+    if args.out:
+        targets = (os.path.join(args.out, "sizes.toml"), os.path.join(args.out, "periphery.md"))
+    for path in periphery.write(*result, *targets):
+        print(f"wrote {path}")
+    return 0
 
 
 def size_command(args):
+    if args.block == "periphery":
+        return periphery_command(args)
     result = size.size_cell(args.fit, args.limits, args.search, args.jobs)
     chosen = result.chosen
     print(f"chose {chosen.candidate.text()}: {chosen.leakage * 1e3:.3f} pA, {chosen.area:.3f} um2, "
@@ -54,12 +72,15 @@ def main(argv=None):
     commands.choices["fit"].add_argument("--no-plots", action="store_true", help="skip the gm/ID plots")
 
     sizing = commands.add_parser("size", help="size a block from the EKV fit")
-    sizing.add_argument("block", choices=["cell"], help="what to size")
+    sizing.add_argument("block", choices=["cell", "periphery"], help="what to size")
     sizing.add_argument("--fit", default=str(fit.FIT / "ekv.json"), help="fit file")
     sizing.add_argument("--limits", default=str(corners.LIMITS), help="limits file with the corners and rows")
     sizing.add_argument("--search", default=str(sizes.SEARCH), help="search grid")
     sizing.add_argument("--sizes", default=str(sizes.SIZES), help="sizes file, read and written")
-    sizing.add_argument("--report", default=str(size.REPORT), help="sizing report to write")
+    sizing.add_argument("--report", help="sizing report to write (default doc/sizing.md, or doc/periphery.md)")
+    sizing.add_argument("--bitcell", default=str(loads.EXTRACTED), help="extracted bitcell netlist, for the periphery's loads")
+    sizing.add_argument("--netlists", default=str(sizes.ROOT / "build" / "netlists"),
+                        help="folder of the periphery netlists, for the bitline load")
     sizing.add_argument("--model", default=str(size.OUT / "model.json"), help="model figures for sherd confirm")
     sizing.add_argument("--out", help="write sizes.toml, sizing.md and model.json in this folder instead")
     sizing.add_argument("--jobs", type=int, default=cores(), help="corners scored at a time")
@@ -73,6 +94,8 @@ def main(argv=None):
             for path in netlist.write(args.out, args.sizes):
                 print(f"wrote {path}")
         elif args.command == "size":
+            if args.report is None:
+                args.report = str(periphery.REPORT if args.block == "periphery" else size.REPORT)
             return size_command(args)
         elif args.command == "confirm":
             return confirm.command(args.model, args.out)
@@ -97,7 +120,7 @@ def main(argv=None):
                 return status
             print(f"fit check passed at all {len(results)} fits")
     except (sizes.SizesError, corners.CornerError, spice.SpiceError, sweep.SweepError, ekv.FitError,
-            fit.CheckError, size.SizingError, cell.CellError) as error:
+            fit.CheckError, size.SizingError, cell.CellError, periphery.PeripheryError, loads.LoadError) as error:
         print(f"sherd: {error}", file=sys.stderr)
         return 1
     return 0

@@ -318,7 +318,7 @@ def check_netlist(bench, text, devices):
     if text is None:
         raise ConfirmError(f"{bench.name}: signoff sim left no netlist of {CELL}")
     table = {"bitcell": {name: {"w": size.w, "l": size.l, "fingers": size.fingers} for name, size in devices.items()}}
-    want = [line for line in netlist.bitcell(table).splitlines() if line.startswith("X")]
+    want = [line for line in netlist.subckt(CELL, table).splitlines() if line.startswith("X")]
     have = [line.strip() for line in text.splitlines() if line.strip().upper().startswith("X")]
     if sorted(have) != sorted(want):
         raise ConfirmError(f"{bench.name}: the bench netlist of {CELL} does not have the model's sizes; "

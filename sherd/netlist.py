@@ -15,30 +15,76 @@ def mos(name, drain, gate, source, bulk, block, device, table):
             f"w={size.w * size.fingers:.3f}u l={size.l:.3f}u ng={size.fingers}")
 
 
-def bitcell(table):
-    lines = [
-        ".subckt sherd_bitcell BL BLB WL VDD VSS",
-        mos("PD0", "Q", "QB", "VSS", "VSS", "bitcell", "pd", table),
-        mos("PD1", "QB", "Q", "VSS", "VSS", "bitcell", "pd", table),
-        mos("PU0", "Q", "QB", "VDD", "VDD", "bitcell", "pu", table),
-        mos("PU1", "QB", "Q", "VDD", "VDD", "bitcell", "pu", table),
-        mos("AX0", "BL", "WL", "Q", "VSS", "bitcell", "ax", table),
-        mos("AX1", "BLB", "WL", "QB", "VSS", "bitcell", "ax", table),
-        ".ends sherd_bitcell",
-    ]
+# Each cell: its ports, the block of the sizes file, and its devices as (name, drain, gate, source, bulk, size)
+CELLS = {
+    "sherd_bitcell": ("BL BLB WL VDD VSS", "bitcell", [
+        ("PD0", "Q", "QB", "VSS", "VSS", "pd"),
+        ("PD1", "QB", "Q", "VSS", "VSS", "pd"),
+        ("PU0", "Q", "QB", "VDD", "VDD", "pu"),
+        ("PU1", "QB", "Q", "VDD", "VDD", "pu"),
+        ("AX0", "BL", "WL", "Q", "VSS", "ax"),
+        ("AX1", "BLB", "WL", "QB", "VSS", "ax"),
+    ]),
+    "sherd_precharge": ("BL BLB PRE_N VDDA VSS", "precharge", [
+        ("CHARGE0", "BL", "PRE_N", "VDDA", "VDDA", "charge"),
+        ("CHARGE1", "BLB", "PRE_N", "VDDA", "VDDA", "charge"),
+        ("EQUALISE", "BL", "PRE_N", "BLB", "VDDA", "equalise"),
+    ]),
+    # The enable devices sit on the bitline side, so a change of DIN while WRITE is low never reaches a bitline.
+    "sherd_write_driver": ("BL BLB DIN WRITE VDDA VSS", "write_driver", [
+        ("INVERT_N", "DIN_N", "DIN", "VSS", "VSS", "invert_n"),
+        ("INVERT_P", "DIN_N", "DIN", "VDDA", "VDDA", "invert_p"),
+        ("ENABLE0", "BL", "WRITE", "LOW0", "VSS", "enable"),
+        ("DATA0", "LOW0", "DIN_N", "VSS", "VSS", "data"),
+        ("ENABLE1", "BLB", "WRITE", "LOW1", "VSS", "enable"),
+        ("DATA1", "LOW1", "DIN", "VSS", "VSS", "data"),
+    ]),
+    "sherd_sense": ("BL DOUT SLEEP VDDA VDD VSS", "sense", [
+        ("SENSE_N", "READ_N", "BL", "VSS", "VSS", "sense_n"),
+        ("SENSE_P", "READ_N", "BL", "VDDA", "VDDA", "sense_p"),
+        ("GATE_N0", "DOUT", "READ_N", "VSS", "VSS", "gate_n"),
+        ("GATE_N1", "DOUT", "SLEEP", "VSS", "VSS", "gate_n"),
+        ("GATE_P0", "DOUT", "READ_N", "HELD", "VDD", "gate_p"),
+        ("GATE_P1", "HELD", "SLEEP", "VDD", "VDD", "gate_p"),
+    ]),
+    "sherd_row_driver": ("A0 A1 A2 WLE_N WL VDDA VSS", "row_driver", [
+        ("DECODE_N0", "DEC_N", "A0", "CHAIN1", "VSS", "decode_n"),
+        ("DECODE_N1", "CHAIN1", "A1", "CHAIN2", "VSS", "decode_n"),
+        ("DECODE_N2", "CHAIN2", "A2", "VSS", "VSS", "decode_n"),
+        ("DECODE_P0", "DEC_N", "A0", "VDDA", "VDDA", "decode_p"),
+        ("DECODE_P1", "DEC_N", "A1", "VDDA", "VDDA", "decode_p"),
+        ("DECODE_P2", "DEC_N", "A2", "VDDA", "VDDA", "decode_p"),
+        ("DRIVE_N0", "WL", "DEC_N", "VSS", "VSS", "drive_n"),
+        ("DRIVE_N1", "WL", "WLE_N", "VSS", "VSS", "drive_n"),
+        ("DRIVE_P0", "RISE", "DEC_N", "VDDA", "VDDA", "drive_p"),
+        ("DRIVE_P1", "WL", "WLE_N", "RISE", "VDDA", "drive_p"),
+    ]),
+}
+
+
+def subckt(name, table):
+    """The .subckt of one cell at the sizes of `table`."""
+    ports, block, devices = CELLS[name]
+    lines = [f".subckt {name} {ports}"]
+    lines += [mos(device, drain, gate, source, bulk, block, size, table)
+              for device, drain, gate, source, bulk, size in devices]
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
-CELLS = {"sherd_bitcell": bitcell}
-
-
-def write(folder=NETLISTS, sizes_path=sizes.SIZES):
+def write(folder=NETLISTS, sizes_path=sizes.SIZES, cells=None):
+    """Writes the netlist of each cell named (every cell for None), in the order of CELLS."""
     table = sizes.load(sizes_path)
+    names = list(CELLS) if cells is None else list(cells)
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        raise sizes.SizesError(f"netlist: no such cell {', '.join(unknown)}")
+    texts = {name: HEADER + subckt(name, table) for name in names}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, build in CELLS.items():
+    for name, text in texts.items():
         path = folder / f"{name}.spice"
-        path.write_text(HEADER + build(table))
+        path.write_text(text)
         written.append(path)
     return written

@@ -377,8 +377,9 @@ def implied_ratios(ranked, chosen, rows):
 def sizes_text(table):
     """design/sizes.toml from its tables, every block in a fixed order."""
     lines = ["# Device sizes of SHERD, in um. Every netlist and layout is built from this file.",
-             "# The bitcell part is written by `sherd size cell`, which explains it in doc/sizing.md."]
-    for block in sizes.MODELS:
+             "# The bitcell part is written by `sherd size cell` and the periphery by `sherd size periphery`,",
+             "# which explain them in doc/sizing.md."]
+    for block in sizes.blocks(table):
         for name in sizes.MODELS[block]:
             entry = table[block][name]
             lines += ["", f"[{block}.{name}]", f"w = {float(entry['w']):g}", f"l = {float(entry['l']):g}"]

@@ -8,8 +8,13 @@ ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "sizes.toml"
 
 # The kit device of every entry in the sizes file, by block and name
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 MODELS = {
-    "bitcell": {"pd": "sg13_lv_nmos", "ax": "sg13_lv_nmos", "pu": "sg13_lv_pmos"},
+    "bitcell": {"pd": NMOS, "ax": NMOS, "pu": PMOS},
+    "precharge": {"charge": PMOS, "equalise": PMOS},
+    "write_driver": {"invert_n": NMOS, "invert_p": PMOS, "enable": NMOS, "data": NMOS},
+    "sense": {"sense_n": NMOS, "sense_p": PMOS, "gate_n": NMOS, "gate_p": PMOS},
+    "row_driver": {"decode_n": NMOS, "decode_p": PMOS, "drive_n": NMOS, "drive_p": PMOS},
 }
 
 
@@ -46,11 +51,19 @@ def device(table, block, name):
     return size
 
 
+def blocks(table):
+    """The blocks of a sizes file in the order of MODELS; a block that MODELS doesn't know fails."""
+    unknown = sorted(set(table) - set(MODELS))
+    if unknown:
+        raise SizesError(f"sizes: no such block {', '.join(unknown)} (known: {', '.join(MODELS)})")
+    return [block for block in MODELS if block in table]
+
+
 def geometries(table):
-    """Every (model, finger width, length) that the sizes file draws, sorted."""
+    """Every (model, finger width, length) that the blocks of the sizes file draw, sorted."""
     found = set()
-    for block, devices in MODELS.items():
-        for name, model in devices.items():
+    for block in blocks(table):
+        for name, model in MODELS[block].items():
             size = device(table, block, name)
             found.add((model, size.w, size.l))
     return sorted(found)

@@ -77,9 +77,9 @@ class Sweep:
     source: str
 
 
-def plan(table, corners, grid=None):
-    """Every run the fit needs: each geometry of the sizes file and of the search grid, and one long reference per model."""
-    geometries = set(sizes.geometries(table))
+def plan(table, corners, grid=None, extra=()):
+    """Every run the fit needs: each geometry of the sizes file, of the search grid and of `extra`, and one long reference per model."""
+    geometries = set(sizes.geometries(table)) | set(extra)
     if grid is not None:
         geometries |= set(sizes.grid_geometries(grid))
     for model in {model for model, _, _ in geometries}:

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from sherd.spice import run as run_ngspice
-from sherd import netlist
+from sherd import netlist, sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -18,7 +18,7 @@ def run_bench(folder, bench, vdd, extra="", tail="", sizes_path=None, process="t
     Returns the printed `name = value` figures and the log.
     """
     cell = folder / "sherd_bitcell.spice"
-    netlist.write(folder, *([sizes_path] if sizes_path else []))
+    netlist.write(folder, sizes_path or sizes.SIZES, ["sherd_bitcell"])
     text = cell.read_text()
     cell.write_text(text.replace(".ends sherd_bitcell", extra + "\n.ends sherd_bitcell"))
     body = (BENCHES / f"{bench}.sp").read_text().replace("{vdd}", str(vdd))

@@ -63,7 +63,7 @@ def test_fault_patch_reaches_netlist_and_gds(tmp_path, fault, devices, width):
     shutil.copytree(ROOT / "design", tmp_path / "design")
     subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(ROOT / "tests" / "faults" / f"{fault}.patch")],
                    cwd=tmp_path, check=True, capture_output=True)
-    clean = netlist_widths(netlist.bitcell(sizes.load(ROOT / "design" / "sizes.toml")))
+    clean = netlist_widths(netlist.subckt("sherd_bitcell", sizes.load(ROOT / "design" / "sizes.toml")))
     text, gds = build_views(tmp_path)
     faulted = netlist_widths(text)
 

@@ -1,23 +1,28 @@
-"""The bitcell's drawing code over the search grid and sizes just off it."""
+"""The layout scripts over the sizes they may be given, and sizes just off them."""
 import importlib.util
+import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from sherd import size, sizes
+from sherd import netlist, size, sizes
+from test_fault_views import gate_widths, netlist_widths
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def layout_module():
-    spec = importlib.util.spec_from_file_location("bitcell_under_test", ROOT / "layout" / "bitcell.py")
+def layout_module(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_under_test", ROOT / "layout" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-BITCELL = layout_module()
+BITCELL = layout_module("bitcell")
+PRECHARGE = layout_module("precharge")
+SENSE = layout_module("sense")
+WRITE_DRIVER = layout_module("write_driver")
 
 
 def draw(tmp_path, pd, ax, pu):
@@ -52,3 +57,277 @@ def test_tie_strap_clears_the_turned_word_line_pad():
         pad_start = cell.width - cell.x_wl - BITCELL.VIA1_PAD[0] // 2
         assert pad_start - strap_end >= BITCELL.M1.space, candidate
         assert cell.width % 10 == 0, candidate
+
+
+# Precharge: nominal, both ends of the width range, widths either side of a contacted region's, a second
+# contact row, the longest gates that fit, and unlike devices
+PRECHARGE_SIZES = [
+    ((0.3, 0.13), (0.3, 0.13)),
+    ((0.15, 0.13), (0.15, 0.13)),
+    ((1.0, 0.13), (1.0, 0.13)),
+    ((0.29, 0.13), (0.31, 0.13)),
+    ((0.64, 0.13), (0.65, 0.13)),
+    ((0.15, 0.14), (0.15, 0.14)),
+    ((0.3, 0.19), (0.3, 0.19)),
+    ((0.15, 0.13), (1.0, 0.2)),
+    ((1.0, 0.17), (0.16, 0.13)),
+]
+
+
+def draw_precharge(tmp_path, charge, equalise):
+    canvas, cell = PRECHARGE.build(sizes.Device(*charge), sizes.Device(*equalise))
+    path = tmp_path / "precharge.gds"
+    canvas.write(path)
+    return path, cell
+
+
+@pytest.mark.parametrize("charge, equalise", PRECHARGE_SIZES)
+def test_precharge_fills_its_pitch_and_draws_the_netlist(tmp_path, charge, equalise):
+    path, cell = draw_precharge(tmp_path, charge, equalise)
+    layout = db.Layout()
+    layout.read(str(path))
+    box = layout.top_cell().bbox()
+    assert (box.left, box.bottom, box.right, box.top) == (0, 0, PRECHARGE.WIDTH, cell.height)
+
+    table = {"precharge": {"charge": dict(zip("wl", charge)), "equalise": dict(zip("wl", equalise))}}
+    assert gate_widths(path) == sorted(netlist_widths(netlist.subckt("sherd_precharge", table)).values())
+
+
+@pytest.mark.parametrize("charge, equalise", PRECHARGE_SIZES[:3])
+def test_precharge_keeps_off_the_side_edges(tmp_path, charge, equalise):
+    # Only the full-width Metal3 and the n-well meet the mirrored neighbour; the rest keeps half a space.
+    path, _ = draw_precharge(tmp_path, charge, equalise)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    margins = {"Activ": PRECHARGE.EDGE_ACTIV, "GatPoly": PRECHARGE.EDGE_POLY, "pSD": PRECHARGE.EDGE_PSD,
+               "Metal1": PRECHARGE.EDGE_M1, "Metal2": PRECHARGE.EDGE_M2, "Metal4": PRECHARGE.M4.space // 2}
+    for name, margin in margins.items():
+        shapes = db.Region(top.begin_shapes_rec(layout.layer(*PRECHARGE.draw.LAYERS[name])))
+        assert shapes.bbox().left >= margin and shapes.bbox().right <= PRECHARGE.WIDTH - margin, name
+
+    metal2 = db.Region(top.begin_shapes_rec(layout.layer(*PRECHARGE.draw.LAYERS["Metal2"])))
+    for left, right in PRECHARGE.DATA_TRACKS:
+        assert (metal2 & db.Region(db.Box(left, 0, right, top.bbox().top))).is_empty()
+
+
+@pytest.mark.parametrize("charge, equalise, device", [
+    ((0.3, 0.2), (0.3, 0.2), "precharge.charge, precharge.equalise"),
+    ((0.14, 0.13), (0.3, 0.13), "precharge.charge"),
+    ((0.3, 0.13), (0.305, 0.13), "precharge.equalise"),
+    ((0.3, 0.13), (0.3, 0.12), "precharge.equalise"),
+])
+def test_precharge_refuses_what_it_cannot_draw(charge, equalise, device):
+    with pytest.raises(SystemExit, match=device):
+        PRECHARGE.build(sizes.Device(*charge), sizes.Device(*equalise))
+
+
+# Sense cell: sense_n, sense_p, gate_n and gate_p widths in um, all at L = 0.13 um. Nominal, both ends of
+# every range, the two PMOS at opposite ends, and a narrow NOR PMOS with a wide NMOS, which lifts the NMOS
+# row above its lowest place.
+SENSE_WIDTHS = [
+    (0.15, 0.3, 0.3, 0.6),
+    (0.15, 0.15, 0.15, 0.3),
+    (0.6, 1.0, 0.6, 1.0),
+    (0.6, 0.15, 0.15, 1.0),
+    (0.15, 1.0, 0.6, 0.3),
+]
+# Space of each layer that must keep half of it from the side edges; Metal3 lines and wells may touch them.
+DRAW = SENSE.draw
+EDGE_SPACE = {"Activ": DRAW.ACTIV_SPACE, "GatPoly": DRAW.POLY_SPACE, "pSD": DRAW.PSD_SPACE,
+              **{metal.name: metal.space for metal in DRAW.METALS if metal.name != "Metal3"},
+              **{cut.name: cut.space for cut in DRAW.CUTS}}
+
+
+def draw_sense(tmp_path, widths):
+    canvas, cell = SENSE.build(*(sizes.Device(w, 0.13) for w in widths))
+    path = tmp_path / "sense.gds"
+    canvas.write(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    return path, layout, cell
+
+
+def shapes(layout, name):
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*DRAW.LAYERS[name]))).merged()
+
+
+@pytest.mark.parametrize("widths", SENSE_WIDTHS)
+def test_sense_fills_its_pitch(tmp_path, widths):
+    _, layout, cell = draw_sense(tmp_path, widths)
+    box = layout.top_cell().bbox()
+    assert (box.left, box.bottom, box.right, box.top) == (0, 0, 2890, cell.height)
+
+
+@pytest.mark.parametrize("widths", SENSE_WIDTHS)
+def test_sense_gates_match_netlist(tmp_path, widths):
+    table = {"sense": {name: {"w": w, "l": 0.13} for name, w in zip(SENSE.DEVICES, widths)}}
+    path, _, _ = draw_sense(tmp_path, widths)
+    assert gate_widths(path) == sorted(netlist_widths(netlist.subckt("sherd_sense", table)).values())
+
+
+@pytest.mark.parametrize("widths", SENSE_WIDTHS)
+def test_sense_meets_the_column(tmp_path, widths):
+    _, layout, cell = draw_sense(tmp_path, widths)
+    height = cell.height
+    m2, m3 = shapes(layout, "Metal2"), shapes(layout, "Metal3")
+
+    # BL and VDDA reach the top edge, DOUT the bottom edge
+    for left, right, y in ((170, 370, height - 1), (1600, 1800, height - 1), (885, 1085, 0)):
+        assert (m2 & db.Region(db.Box(left, y, right, y + 1))).area() == right - left
+    # DIN's track stays clear, with a Metal2 space on each side
+    assert (m2 & db.Region(db.Box(2010 - 210, 0, 2210 + 210, height))).is_empty()
+    # VSS rails along both edges
+    for bottom in (0, height - 305):
+        assert (m3 & db.Region(db.Box(0, bottom, 2890, bottom + 305))).area() == 2890 * 305
+
+    for name, space in EDGE_SPACE.items():
+        for x in (0, 2890):
+            near = db.Region(db.Box(x - space // 2, 0, x + space // 2, height))
+            assert (shapes(layout, name) & near).is_empty(), (name, x)
+
+
+@pytest.mark.parametrize("change, named", [
+    ({"gate_p": sizes.Device(0.29, 0.13)}, "sense.gate_p"),
+    ({"sense_n": sizes.Device(0.61, 0.13)}, "sense.sense_n"),
+    ({"gate_n": sizes.Device(0.3, 0.13, 2)}, "sense.gate_n"),
+    ({"sense_p": sizes.Device(0.3, 0.15)}, "sense.sense_p"),
+    ({"gate_n": sizes.Device(0.305, 0.13)}, "sense.gate_n"),
+    ({"gate_n": sizes.Device(0.3, 0.2), "gate_p": sizes.Device(0.6, 0.2)}, "sense.gate_n"),
+])
+def test_sense_refuses_what_it_cannot_draw(change, named):
+    devices = dict(zip(SENSE.DEVICES, (sizes.Device(w, 0.13) for w in SENSE_WIDTHS[0])))
+    devices.update(change)
+    with pytest.raises(SystemExit, match=named):
+        SENSE.build(*(devices[name] for name in SENSE.DEVICES))
+
+
+ROW_DRIVER = layout_module("row_driver")
+ROW_DEVICES = ("decode_n", "decode_p", "drive_n", "drive_p")
+
+
+def row_table(decode_n, decode_p, drive_n, drive_p, fingers):
+    table = {name: {"w": w, "l": 0.13} for name, w in zip(ROW_DEVICES, (decode_n, decode_p, drive_n, drive_p))}
+    table["drive_p"]["fingers"] = fingers
+    return {"row_driver": table}
+
+
+def draw_row_driver(tmp_path, table):
+    devices = [sizes.device(table, "row_driver", name) for name in ROW_DEVICES]
+    canvas, cell = ROW_DRIVER.build(*devices)
+    path = tmp_path / "row_driver.gds"
+    canvas.write(path)
+    return path, cell
+
+
+# nominal, both ends of every range, and mixes of narrow and wide devices with each finger count
+ROW_SIZES = [
+    sizes.load(sizes.SIZES),
+    row_table(0.3, 0.15, 0.15, 0.3, 1),
+    row_table(0.5, 0.45, 0.5, 0.45, 4),
+    row_table(0.5, 0.15, 0.5, 0.3, 2),
+    row_table(0.3, 0.45, 0.15, 0.45, 1),
+    row_table(0.4, 0.3, 0.3, 0.4, 2),
+    row_table(0.5, 0.45, 0.15, 0.3, 3),
+    row_table(0.3, 0.2, 0.5, 0.45, 4),
+    row_table(0.45, 0.29, 0.29, 0.31, 2),
+]
+
+
+@pytest.mark.parametrize("table", ROW_SIZES)
+def test_row_driver_fills_its_pitch(tmp_path, table):
+    path, cell = draw_row_driver(tmp_path, table)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    box = top.bbox()
+    assert (box.left, box.bottom, box.right, box.top) == (0, 0, cell.width, ROW_DRIVER.HEIGHT)
+    assert db.Region(top.begin_shapes_rec(layout.layer(189, 4))).bbox() == box
+
+
+@pytest.mark.parametrize("table", ROW_SIZES)
+def test_row_driver_gates_match_netlist(tmp_path, table):
+    path, _ = draw_row_driver(tmp_path, table)
+    assert gate_widths(path) == netlist_fingers(netlist.subckt("sherd_row_driver", table))
+
+
+@pytest.mark.parametrize("table, device", [
+    (row_table(0.6, 0.3, 0.3, 0.4, 2), "decode_n"),
+    (row_table(0.4, 0.3, 0.3, 0.305, 1), "drive_p"),
+])
+def test_row_driver_refuses_what_it_cannot_draw(tmp_path, table, device):
+    with pytest.raises(SystemExit, match=device):
+        draw_row_driver(tmp_path, table)
+
+
+# Write driver: invert_n, invert_p, enable and data widths in um, and the fingers of enable and data. Nominal,
+# the range's corners with one finger and with two, and sizes between them.
+DRIVER_SIZES = [
+    (0.15, 0.3, 0.6, 0.6, 1),
+    (0.15, 0.15, 0.3, 0.3, 1),
+    (0.5, 0.8, 1.2, 1.2, 1),
+    (0.5, 0.15, 0.3, 1.2, 1),
+    (0.15, 0.8, 1.2, 0.3, 1),
+    (0.37, 0.53, 0.71, 0.99, 1),
+    (0.15, 0.15, 0.3, 0.3, 2),
+    (0.5, 0.8, 0.6, 0.6, 2),
+    (0.25, 0.45, 0.6, 0.3, 2),
+    (0.31, 0.27, 0.37, 0.59, 2),
+]
+
+
+def driver_table(n, p, enable, data, fingers):
+    entry = lambda w, f=1: {"w": w, "l": 0.13, "fingers": f}
+    return {"write_driver": {"invert_n": entry(n), "invert_p": entry(p), "enable": entry(enable, fingers),
+                             "data": entry(data, fingers)}}
+
+
+def draw_driver(tmp_path, table):
+    devices = [sizes.device(table, "write_driver", name) for name in WRITE_DRIVER.DEVICES]
+    canvas, cell = WRITE_DRIVER.build(*devices)
+    path = tmp_path / "write_driver.gds"
+    canvas.write(path)
+    return path, cell
+
+
+def netlist_fingers(text):
+    """Each gate of the netlist's devices: a device of w=W ng=N is N gates of W / N."""
+    found = []
+    for w, ng in re.findall(r"(?m)^X\w+ .* w=([\d.]+)u l=[\d.]+u ng=(\d+)", text):
+        found += [round(float(w) / int(ng), 3)] * int(ng)
+    return sorted(found)
+
+
+@pytest.mark.parametrize("case", DRIVER_SIZES)
+def test_write_driver_fills_its_pitch(tmp_path, case):
+    path, cell = draw_driver(tmp_path, driver_table(*case))
+    layout = db.Layout()
+    layout.read(str(path))
+    box = layout.top_cell().bbox()
+    assert (box.left, box.bottom, box.right, box.top) == (0, 0, WRITE_DRIVER.PITCH, cell.height)
+
+
+@pytest.mark.parametrize("case", DRIVER_SIZES)
+def test_write_driver_gates_are_the_netlists(tmp_path, case):
+    table = driver_table(*case)
+    path, _ = draw_driver(tmp_path, table)
+    assert gate_widths(path) == netlist_fingers(netlist.subckt("sherd_write_driver", table))
+
+
+# Sizes that the layout refuses, and the device that its message names
+@pytest.mark.parametrize("case, device", [
+    ((0.6, 0.3, 0.6, 0.6, 1), "invert_n"),
+    ((0.15, 0.3, 0.25, 0.6, 1), "enable"),
+    ((0.15, 0.3, 0.6, 0.6, 3), "enable"),
+    ((0.155, 0.3, 0.6, 0.6, 1), "invert_n"),
+])
+def test_write_driver_refuses(tmp_path, case, device):
+    with pytest.raises(SystemExit, match=f"write_driver.{device}"):
+        draw_driver(tmp_path, driver_table(*case))
+
+
+def test_write_driver_refuses_unequal_fingers(tmp_path):
+    table = driver_table(0.15, 0.3, 0.6, 0.6, 2)
+    table["write_driver"]["data"]["fingers"] = 1
+    with pytest.raises(SystemExit, match="write_driver.data"):
+        draw_driver(tmp_path, table)

@@ -26,7 +26,7 @@ def widths(text):
 def write(tmp_path, text):
     path = tmp_path / "sizes.toml"
     path.write_text(text)
-    return netlist.write(tmp_path / "out", path)[0].read_text()
+    return netlist.write(tmp_path / "out", path, ["sherd_bitcell"])[0].read_text()
 
 
 def test_first_cut_sizes(tmp_path):

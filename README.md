@@ -5,12 +5,14 @@ SHERD sizes SRAM for duty-cycled sensor nodes in IHP SG13G2. The memory spends m
 | Block | State |
 |---|---|
 | `sherd_bitcell` | sized by `sherd size cell`, schematic, thin-cell layout and benches (data-retention voltage included) built, signed off on the netlist extracted with R and C |
-| periphery cells and `sherd_sram8x8` | not built yet (see `signoff/pending`) |
+| `sherd_precharge`, `sherd_write_driver`, `sherd_sense`, `sherd_row_driver` | sized by `sherd size periphery`, schematic, layout on the bitcell's pitch and function benches, signed off on the netlist extracted with R and C |
+| `sherd_power` and `sherd_sram8x8` | not built yet (see `signoff/pending`) |
 | EKV device fit | sweeps at every corner, fit and gm/ID check built, run in `make test` |
 | cell sizing | EKV cell model, grid search and bench confirmation built, run in `make test` |
+| periphery sizing | EKV currents on the loads of the extracted bitcell, run in `make test` |
 | power sizing | not built yet (see `signoff/pending`) |
 
-The datasheet is `doc/datasheet.md`, the cell sizing is explained in `doc/sizing.md` and confirmed in `doc/confirm.md`, and the review record is `doc/design_review.rst`.
+The datasheet is `doc/datasheet.md`, the cell sizing is explained in `doc/sizing.md` and confirmed in `doc/confirm.md`, the periphery sizing is in `doc/periphery.md`, the macro is described in `doc/sram8x8.md`, and the review record is `doc/design_review.rst`.
 
 ## Tools
 
@@ -26,10 +28,10 @@ Beside those it needs Python 3.11 or newer, GNU make and the IHP SG13G2 kit unde
 
 ## Commands
 
-    make         # fit and check the device model, size the cell, build every view, confirm the sizes and sign off
+    make         # fit and check the device model, size the cell and the periphery, build every view, confirm the sizes and sign off
     make test    # every layout and netlist built from source, our own rule checks, unit tests, the device fit and its check, the sizing and its confirmation, then `signoff run signoff/sherd.toml`
 
-Both create the virtual environment on a fresh machine. `make views` builds only the netlists and layouts from `design/sizes.toml`, which is what a planted size fault uses. `make rules` runs our own LU.b and wide-metal spacing measurement (`rules/check.py`) on the layout of every cell that `make layouts` draws. `make` also copies the fresh netlists, sizes, sizing report and confirmation into `netlists/`, `design/` and `doc/`, where they are committed. `make test` leaves those alone and writes its own under build/, and the sign-off's rebuilt check compares the two.
+Both create the virtual environment on a fresh machine. `make views` builds only the netlists and layouts from `design/sizes.toml`, which is what a planted size fault uses. `make rules` runs our own LU.b and wide-metal spacing measurement (`rules/check.py`) on the layout of every cell that `make layouts` draws. `make` also copies the fresh netlists, sizes, sizing reports and confirmation into `netlists/`, `design/` and `doc/`, where they are committed. `make test` leaves those alone and writes its own under build/, and the sign-off's rebuilt check compares the two.
 
 The EKV fit has three steps, which `make fit-check` runs in order.
 
@@ -46,11 +48,17 @@ The sweeps cover every size that `design/sizes.toml` draws and every size in the
 | `sherd size cell` | the bitcell part of `design/sizes.toml`, `doc/sizing.md`, and the model's figures in build/size/model.json |
 | `sherd confirm` | `doc/confirm.md`: the benches on the schematic of the chosen sizes at every corner, beside the model |
 
+The periphery is sized after the bitcell's views exist, because its loads are measured on the extracted bitcell. `make size-periphery` extracts the bitcell with `signoff extract` and runs the step below.
+
+| Command | Writes |
+|---|---|
+| `sherd size periphery` | the periphery part of `design/sizes.toml` (precharge, write driver, word-line driver and sense threshold) and `doc/periphery.md` |
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `sherd/` | the Python package (`python -m sherd netlist`, `sweep`, `fit`, `size cell`, `confirm`) |
+| `sherd/` | the Python package (`python -m sherd netlist`, `sweep`, `fit`, `size cell`, `size periphery`, `confirm`) |
 | `design/` | `sizes.toml` and the cell search grid `search.toml` |
 | `netlists/` | generated cell netlists |
 | `layout/` | klayout.db scripts, one per cell, and the shared drawing module |

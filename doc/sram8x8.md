@@ -1,6 +1,6 @@
-# sherd_sram8x8 (not built yet)
+# sherd_sram8x8 (periphery cells built, macro not built yet)
 
-`sherd_sram8x8` holds 8 words of 8 bits, one word to a row of bitcells. The array and its periphery (word-line drivers, precharge, write drivers and sense) sit on a gated rail VDDA, so every word line and bitline swings to the same voltage as the cells. Only the power control and the output isolation stay on VDD. In retention VDDA is held near VRET by an NMOS clamp, and in active mode a PMOS header ties it to VDD. The macro has no clock, and a sequencer outside it drives the phases: PCH_N low in the first half of a 10 ns cycle, WLE high in the second half.
+`sherd_sram8x8` holds 8 words of 8 bits, one word to a row of bitcells. The array and its periphery (row drivers, precharge, write drivers and sense) sit on a gated rail VDDA, so every word line and bitline swings to the same voltage as the cells. Only the power control, with the input gating described below, and the output isolation stay on VDD. In retention VDDA is held near VRET by an NMOS clamp, and in active mode a PMOS header ties it to VDD. The macro has no clock, and a sequencer outside it drives the phases of a 10 ns cycle.
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
@@ -15,8 +15,54 @@
 | DIN[7:0] | input | VDD | write data |
 | DOUT[7:0] | output | VDD | read data, valid before WLE falls, held at 0 while SLEEP is 1 |
 
-## Rules for the user and the sequencer
+## Cycle
 
-ADDR, DIN and WE must hold their values after WLE falls until every word line is low. A new address that reaches the row decoder before the word line has fallen opens a second word while the bitlines still carry the written data, and overwrites it. On the lone bitcell (schematic, no bitline or word-line load), a word-line pulse of 20 ps between 20 ps edges already overwrites the cell at tt, ff, fs_hot and the cold slow corners, so no glitch on a row can be tolerated. The hold time will be measured on the extracted macro at the slowest corner and entered here, and the sequencer changes these inputs only after it.
+| Time in the cycle | Event |
+|---|---|
+| 0 ns | ADDR, DIN, WE and SLEEP change; PCH_N falls |
+| 4 ns | PCH_N rises |
+| 5 ns | WLE rises |
+| 8 ns | WLE falls; DOUT is sampled |
+| 8 ns + hold | earliest change of ADDR, DIN and WE, once every word line is below 20 % of VDDA |
 
-The first read after a long retention may find bitlines that have leaked to near 0 V. The bench therefore pulls every bitline to VSS during the dwell and releases it just before SLEEP falls, so the pattern test covers a wake with discharged bitlines. On the lone bitcell (schematic), a 5 ns word line at 1.2 V onto both bitlines held at 0.35 V or below loses a stored 1 at fs_hot, and at 0.4 V it keeps it at all five corner types run; the precharge must therefore bring both bitlines well above 0.4 V before the first word line rises. If a read then fails, the word lines must stay off after wake until the bitlines are precharged.
+ADDR, DIN and WE must hold their values after WLE falls until every word line is low. A new address that reaches the row decoder before the word line has fallen opens a second word while the bitlines still carry the written data, and overwrites it. On the lone bitcell (schematic, no bitline or word-line load), a word-line pulse of 20 ps between 20 ps edges already overwrites the cell at tt, ff, fs_hot and the cold slow corners, so no glitch on a row can be tolerated.
+
+The hold time was measured with the `row_driver` bench on the schematic row driver and a row of eight schematic bitcells at ss_cold, on a rail of 0.6 V (`signoff sim signoff/sherd.toml row_driver --corner ss_cold --schematic`, 2026-12-24). WLE_N came from a NAND2 of kit devices on VDD standing in for the gate in sherd_power. From WLE falling to the word line below 20 % of the rail took 0.125 ns (0.169 ns on a rail of 1.2 V). The sequencer keeps ADDR, DIN and WE until the start of the next cycle, 2 ns after WLE falls, which leaves a factor of 16. The word line falls through an NMOS whose gate WLE_N swings to VDD, so the hold time barely grows as VDDA drops. The figure after extraction is printed by the sign-off at ss_cold and ff_hot (row `row_hold`), and the macro bench will measure it again with the real gate.
+
+## Periphery
+
+Each column has a precharge cell above the array and a write driver and a sense cell below it. Each row has a row driver at the left of the array. The cells are described with their sizes and figures in the datasheet.
+
+| Cell | Function | Supply |
+|---|---|---|
+| `sherd_precharge` | two PMOS from VDDA to BL and BLB and a PMOS equaliser between them, gated by PRE_N | VDDA |
+| `sherd_write_driver` | BL pulled low through ENABLE (gate WRITE) and DATA (gate DIN_N), BLB through ENABLE and DATA (gate DIN); DIN_N from an inverter | VDDA |
+| `sherd_sense` | an inverter on BL whose trip point is the sense threshold, and a NOR of its output with SLEEP that drives DOUT | VDDA, and VDD for the NOR |
+| `sherd_row_driver` | DEC_N = NAND3 of the row's address literals, WL = NOR2(DEC_N, WLE_N) | VDDA |
+
+The sense's NOR runs on VDD and takes READ_N from VDDA, so its pull-down must win against a PMOS whose gate sits only at VDDA while the rail is low in a wake. It is skewed for that, with NMOS of 0.6 um and series PMOS of 0.3 um, and reads a stored 0 as soon as VDDA passes 0.47 V to 0.58 V over the nine corners (schematic, ngspice DC sweep of VDDA with VDD at 1.2 V). Below that, DOUT of a 0 reads 1. The `sense` bench prints the figure as `low_rail_mv`, which must stay below 600 mV.
+
+The write driver pulls only the bitline that must go low. The other one stays where the precharge left it, at VDDA, because PCH_N rises 1 ns before WLE. The sense is single-ended, because a cell discharges the bitline of 8 rows (about 8 fF) in well under a nanosecond and a latch would need a timing signal that the macro does not have.
+
+## Input gating
+
+The periphery takes its controls from the VDD domain, gated by SLEEP once for the whole macro, beside the break-before-make driver of the power switches in `sherd_power`. Every gate on VDDA is then driven to 0 or to VDD, which turns a PMOS on VDDA fully off at any rail, and no channel joins VDD to VDDA except the header.
+
+| Signal | Logic | Drives |
+|---|---|---|
+| PRE_N | PCH_N and not SLEEP | the gates of every precharge cell |
+| WLE_N | not (WLE and not SLEEP) | the last stage of every row driver |
+| WRITE | WE and WLE and not SLEEP | the enable devices of every write driver |
+| ADDR_T[2:0] | ADDR[2:0] and not SLEEP | the row drivers whose address bit i is 1 |
+| ADDR_N[2:0] | not ADDR[2:0] and not SLEEP | the row drivers whose address bit i is 0 |
+| DIN_G[7:0] | DIN[7:0] and not SLEEP | the DIN input of each column's write driver |
+
+The address and the data are gated too, although no word line can open in retention, because a sequencer that goes on cycling them would otherwise switch every decoder and data inverter on the 0.5 V rail. The review of this gating (design review, P9-1) measured 572 nA from VRET at tt with ADDR and DIN toggling against 0.16 nA with them still, and current pulses of several uA back into VRET.
+
+SLEEP changes only at the start of a cycle, as ADDR, DIN and WE do, because a SLEEP edge inside the WLE window would cut a write short.
+
+## Retention
+
+In retention the gating holds PRE_N at 0, WLE_N at VDD, WRITE at 0 and every address literal and DIN_G at 0. The precharge therefore stays on and the bitlines follow VDDA, the word lines stay at 0, the decoders and write drivers sit still, and the sense's NOR holds DOUT at 0. The macro bench never forces a bitline. A bench device that pulled the bitlines to VSS during the dwell would short VDDA through the precharge (design review R3-1).
+
+The precharge stays on because floating bitlines leak towards VSS over a long sleep, and the first word line after wake would then open a cell onto bitlines near 0 V. On the lone bitcell (schematic), a 5 ns word line at 1.2 V onto both bitlines held at 0.35 V or below loses a stored 1 at fs_hot, and at 0.4 V it keeps it at all five corner types run. With the precharge on, the bitlines sit at VDDA and rise with it in the wake.
