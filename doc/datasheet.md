@@ -46,7 +46,7 @@ The stretch limit of 5 um² is missed. The attempts so far:
 
 ### Results
 
-Every figure below is from the netlist extracted with R and C (`parasitics = "rc"`) in the `.ci/run` of commit 7ca4a63 in a clean clone on two cores (2026-12-24). Rows at the retention level run with the cell supply at 0.5 V.
+Every figure below is from the netlist extracted with R and C (`parasitics = "rc"`) in the `.ci/run` of commit 7ca4a63 in a clean clone on two cores (2026-12-24), and the `.ci/run` of commit e6f29bd gave the same figures. Rows at the retention level run with the cell supply at 0.5 V.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
@@ -124,6 +124,137 @@ The access fault is caught at these sizes and the pull-up fault is not. The size
 
 The SNM code agrees with a rotated-axes construction done inside ngspice to within 0.01 mV at tt (`tests/test_snm.py`). At tt and 1.2 V the write margin of the ramp (393.72 mV) agrees with a DC sweep of BL from the held state (394.0 mV), and a 1 GOhm resistor added from either storage node to VSS raises the leakage figure by the hand figure of 0.5 nA at 0.5 V in both stored states (`tests/test_benches.py`). At tt the N-curve's SVNM (404.97 mV) agrees with the distance from the read butterfly's stable low point to its metastable point (404.98 mV) (`tests/test_ncurve.py`). These three comparisons were run on the schematic of the earlier sizes (PD 0.20/0.13) with the decks of the unit tests on 2026-12-24, and the same tests pass at the present sizes in every CI run. The data-retention voltage at tt agrees with separate butterfly_hold runs at the figure and one step below it, which show both lobes open and then one closed (`tests/test_drv.py`).
 
+## Periphery
+
+The periphery of `sherd_sram8x8` is four cells, each drawn on the bitcell's pitch by its own script in `layout/` from `design/sizes.toml` and signed off on its own with R and C. What the cells do in the macro, and the input gating in `sherd_power` that drives them, are described in `doc/sram8x8.md`.
+
+The three column cells are 2.89 um wide, the bitcell's pitch along the word line, and are drawn with the array above them. BL, BLB and VDDA run on Metal2 on the bitcell's own tracks (x 0.17 to 0.37, 2.52 to 2.72 and 1.60 to 1.80 um) to the top edge, and VSS runs on Metal3 rails along the top and bottom edges, as in the bitcell. A control that all eight columns share runs across the whole width on Metal3. The row driver is 2.175 um high, the bitcell's pitch along the bitlines, with its word line on Metal3 at the bitcell's height (y 0.93 to 1.13 um) running to its right edge and VSS rails where the bitcell has them. The macro mirrors columns and rows about their edges, so a shape touches such an edge only where the mirrored neighbour meets it on the same net (a full-width rail or line, a full-height track, or an n-well on a shared supply), and every other shape keeps half its layer's spacing from it. Each cell carries its own substrate and n-well ties, and `rules/check.py` finds no violation in any of them.
+
+| Cell | Pitch (um) | Area (um²) | Devices |
+|---|---|---|---|
+| `sherd_precharge` | 2.89 x 1.745 | 5.04 | 3 PMOS |
+| `sherd_write_driver` | 2.89 x 2.725 | 7.88 | 5 NMOS, 1 PMOS |
+| `sherd_sense` | 2.89 x 3.70 | 10.69 | 3 NMOS, 3 PMOS |
+| `sherd_row_driver` | 5.69 x 2.175 | 12.38 | 5 NMOS, 5 PMOS |
+
+`sherd size periphery` sizes the devices whose current sets a figure of the cycle, with the same EKV currents as the cell sizing, at all nine corners and with the 15 % guard band. It measures the loads first, in ngspice at tt on eight extracted bitcells: 8.13 fF on a bitline (with the column's precharge, write driver and sense at their present sizes) and 15.74 fF on a word line. Each sized device is the smallest choice of its grid in `design/search.toml` that meets its target, and the targets come from the 10 ns cycle. The report is `doc/periphery.md`. The other devices were sized by hand, for the reasons given with each cell.
+
+The bench figures below are from the netlists extracted with R and C in the `.ci/run` of commit e6f29bd in a clean clone on two cores (2026-12-24). The rows are the project's own and run at ss_cold and ff_hot only, the slowest and the fastest corner. Their benches are the shortest of each block, and instantiate the cells by name, so every cell in them is the extracted one.
+
+### sherd_precharge
+
+Two PMOS charge BL and BLB from VDDA and a third equalises them, all gated by PRE_N, which comes from the VDD domain and is low while PCH_N is low or SLEEP is high. One diffusion strip holds all three, and CHARGE0's source is butted to the n-well tie and reaches VDDA through the tie's contact.
+
+| Port | Layer | Function |
+|---|---|---|
+| BL, BLB | Metal2, to the top edge | bitlines |
+| PRE_N | Metal3, full width | 0 precharges and equalises the bitlines |
+| VDDA | Metal2, to the top edge | gated array supply and n-well |
+| VSS | Metal3 rails | ground and substrate |
+
+| Device | W/L (um) | What set it |
+|---|---|---|
+| CHARGE0, CHARGE1 | 0.15/0.13 | EKV: a bitline from 0 V to within 20 mV of VDDA in 2 ns, half the precharge phase, gives 0.485 ns at ss_hot. The smallest width of the grid already meets it. |
+| EQUALISE | 0.15/0.13 | takes the charge devices' width; the restore above leaves it out |
+
+The `precharge` bench discharges BL of a column of eight cells to 0 V, keeps BLB at VDDA, and lets PRE_N fall at 1 ns for the 4 ns phase. `restore_ns` runs from PRE_N at half the supply to BL within 20 mV of VDDA.
+
+| Row | Limit | ss_cold | ff_hot |
+|---|---|---|---|
+| Bitline restored to within 20 mV of VDDA | at most 4 ns | 0.292 ns | 0.257 ns |
+
+### sherd_write_driver
+
+BL is pulled to VSS through ENABLE0 (gate WRITE) and DATA0 (gate DIN_N) in series, and BLB through ENABLE1 and DATA1 (gate DIN). The enable devices sit at the bitlines, so a change of DIN while WRITE is low never reaches them. DIN_N comes from an inverter on VDDA. The driver only pulls down: the bitline that stays high is the one the precharge left at VDDA.
+
+| Port | Layer | Function |
+|---|---|---|
+| BL, BLB, VDDA | Metal2, full height | as in the precharge, passed on to the sense cell below |
+| DIN | Metal2 at x 2.01 to 2.21, to the bottom edge | write data (gated by SLEEP in the macro) |
+| WRITE | Metal3, full width | 1 pulls BL low for DIN = 0 and BLB low for DIN = 1 (VDD domain) |
+| VSS | Metal3 rails, and Metal2 at x 1.19 to 1.39 joining them | ground and substrate |
+
+| Device | W/L (um) | What set it |
+|---|---|---|
+| ENABLE0, ENABLE1, DATA0, DATA1 | 0.6/0.13 | EKV: the bitline from VDD to 200 mV (the write-margin limit, so that a cell just at the limit is still written) in 1 ns, a third of the word-line window, against a cell that still feeds it from its node at 1. It gives 0.150 ns at ss_hot. At 0.5 um the model never reaches 200 mV at ff_cold. |
+| INVERT_N, INVERT_P | 0.15/0.13, 0.3/0.13 | by hand, first-cut values that were kept: the inverter drives only DATA0's gate and has 5 ns from a change of DIN to WRITE |
+
+The `write_driver` bench runs two 10 ns cycles on a precharged column of eight cells, writing a 0 and then a 1 into the first while the other seven hold a checkerboard. `flip_ns` runs from WRITE at half the supply to Q crossing QB and `reach_ns` to the written bitline below 200 mV, the worse of the two writes each. `errors` counts wrong cells at the end of each cycle.
+
+| Row | Limit | ss_cold | ff_hot |
+|---|---|---|---|
+| Cell flipped after WRITE rises | at most 3 ns | 0.182 ns | 0.137 ns |
+| Written bitline below 200 mV after WRITE rises | at most 1 ns | 0.143 ns | 0.134 ns |
+| Wrong bits after writing a 0 and a 1 | at most 0 | 0 | 0 |
+
+### sherd_sense
+
+The sense is single-ended. An inverter on VDDA reads BL, and its trip point is the sense threshold. A NOR of its output READ_N with SLEEP, on VDD, drives DOUT, so DOUT follows the stored bit and is 0 while SLEEP is 1. The two n-wells are on different nets, and the 1.8 um between them (NW.b1) sets the cell's height.
+
+| Port | Layer | Function |
+|---|---|---|
+| BL, VDDA | Metal2, to the top edge | bitline read, and the supply of the sense inverter |
+| DOUT | Metal2 at x 0.885 to 1.085, to the bottom edge | read data on VDD |
+| SLEEP, VDD | Metal3, full width | isolation control, and the NOR's supply and n-well |
+| VSS | Metal3 rails | ground and substrate |
+
+| Device | W/L (um) | What set it |
+|---|---|---|
+| SENSE_N, SENSE_P | 0.15/0.13, 0.15/0.13 | EKV: the inverter's trip point within 40 % to 60 % of VDDA at every corner, which leaves either bitline value 40 % of the supply; 0.428 at fs_hot. The smallest pair of the grid already meets it. |
+| GATE_N0, GATE_N1, GATE_P0, GATE_P1 | 0.6/0.13, 0.3/0.13 | by hand: the NOR is skewed so that its pull-down wins while READ_N sits only at VDDA in a wake (review case P9-2). DOUT then reads a stored 0 from VDDA = 0.47 V to 0.58 V over the nine corners (a throwaway DC sweep of VDDA on the schematic devices, 2026-12-24, not kept; the bench measures it after extraction below). |
+
+The `sense` bench sweeps BL into one copy of the cell for the trip point, where READ_N equals BL, and sweeps the rail of a second copy that reads a 0 for the lowest VDDA at which DOUT is below half of VDD. Three read cycles on a precharged column then read a 0, a 1, and the 1 again with SLEEP high. `sense_errors` counts wrong DOUT at each WLE fall, and `sense_ns` is the read of the 0 from the word line rising to DOUT falling.
+
+| Row | Limit | ss_cold | ff_hot |
+|---|---|---|---|
+| Trip point as a share of VDDA | 0.4 to 0.6 | 0.486 | 0.462 |
+| Lowest VDDA from which DOUT reads a 0 | at most 600 mV | 558.6 mV | 495.1 mV |
+| Read of a 0, word line rising to DOUT falling | at most 3 ns | 0.349 ns | 0.232 ns |
+| Wrong DOUT at the sampling edges | at most 0 | 0 | 0 |
+
+### sherd_row_driver
+
+DEC_N is the NAND3 of the row's three address literals, and WL = NOR2(DEC_N, WLE_N), so WLE is taken in the last stage, after the decode, and no address change can reach a word line while WLE is low. The word line falls through an NMOS whose gate WLE_N swings to VDD, so it falls fast at any VDDA. The NAND3 sits at the cell's left in two rows with vertical gates, and the NOR2 at its right in columns with horizontal gates, DRIVE_N's word-line contact directly under the Metal3 word line.
+
+| Port | Layer | Function |
+|---|---|---|
+| A0, A1, A2 | Metal2 pins with Metal3 free above them | the row's address literals (VDD domain) |
+| WLE_N | Metal2, full height | 0 opens the decoded word line (VDD domain) |
+| WL | Metal3 at y 0.93 to 1.13, to the right edge | word line |
+| VDDA | Metal2, full height | gated array supply and n-well |
+| VSS | Metal3 rails | ground and substrate |
+
+| Device | W/L (um) | What set it |
+|---|---|---|
+| DRIVE_P0, DRIVE_P1 | 3 fingers of 0.35/0.13 each | EKV: the word line from 0 to 90 % of VDDA in 0.3 ns, a tenth of the window, through the two series PMOS, gives 0.239 ns at ss_hot. Two fingers of 0.45 um give 0.278 ns. |
+| DRIVE_N0, DRIVE_N1 | 0.3/0.13 | EKV: the word line from VDDA to 20 % of it in 0.3 ns, at VDDA of 1.2 V and 0.6 V with the gate at VDD, gives 0.201 ns at ss_hot. 0.2 um gives 0.268 ns. This sets the hold time after WLE falls. |
+| DECODE_N0 to N2, DECODE_P0 to P2 | 0.45/0.13, 0.3/0.13 | by hand, first-cut values that were kept: the NAND3 has 5 ns from an address change to WLE, so its speed sets no figure, and WLE_N alone times the word line |
+
+The `row_driver` bench drives a row of eight cells whose driver is addressed in the first and third of three cycles, with WLE_N from a NAND2 of kit devices on VDD standing in for the gate in `sherd_power`. A second row on half the supply has a long WLE of its own, so that `hold_ns` is taken from a word line that is fully up (99.96 % of its rail at ss_cold). `stray_pct` is the highest word line outside its windows, across the address changes and the cycle that addresses another row.
+
+| Row | Limit | ss_cold | ff_hot |
+|---|---|---|---|
+| Word line to 90 % of VDDA after WLE rises | at most 1 ns | 0.372 ns | 0.260 ns |
+| Word line below 20 % of VDDA after WLE falls | at most 1 ns | 0.312 ns | 0.233 ns |
+| Hold time: word line below 20 % of a 0.6 V rail after WLE falls | at most 2 ns | 0.222 ns | 0.184 ns |
+| Largest word-line excursion outside its windows | at most 20 % | 2.15 % | 2.31 % |
+
+### Checks of the sizing and the benches
+
+The EKV figures were compared with ngspice on the same devices at tt in `tests/test_periphery.py`, which fits the devices afresh in every CI run.
+
+| Figure | EKV | ngspice | Error |
+|---|---|---|---|
+| Word line rise, 2 x 3 fingers of 0.35/0.13 PMOS onto 15 fF | 0.170 ns | 0.222 ns | -24 % |
+| Word line fall from 0.6 V, 0.3/0.13 NMOS onto 15 fF | 0.091 ns | 0.100 ns | -9 % |
+| Bitline restore, 0.15/0.13 PMOS onto 8 fF | 0.321 ns | 0.359 ns | -11 % |
+| Inverter trip, 0.3/0.13 NMOS and 0.35/0.13 PMOS | 0.4917 of the supply | 0.4912 of the supply | 0.0 % |
+| Current of two 0.6/0.13 NMOS in series at 0.2 V | 52.4 uA | 66.5 uA | -21 % |
+
+The rise time is 24 % fast, outside the guard band, because the model's linear-region current is high (review case CELL-1). It stands as a listed miss in the same test file. The drivers it chose still meet their benches after extraction with a wide margin. The load measurement gives eight times a stand-in cell of ideal capacitors to 0.1 %.
+
+Each bench is checked in `tests/test_periphery_benches.py` on its drawn cells at tt and on stand-ins with known answers. A 10 kOhm switch onto eight 1 fF cells restores in RC ln(1.2 / 0.02), an ideal inverter trips at half the supply and reads a 0 from a 0.6 V rail, and an RC word-line driver falls in RC ln 5 plus the stand-in NAND's delay. A sense that ignores SLEEP, a decode that ignores A0 and a held cell that starts wrong each show up in their figure, and a precharge that never restores or a write driver that never writes leaves its figure unprinted, so the row fails.
+
 ## Cell sizing
 
 `sherd size cell` scores every candidate of `design/search.toml` (1296 of them: PD 0.15 um to 0.4 um wide, AX 0.15 um to 0.3 um, PU 0.15 um and 0.2 um, each at L = 0.13, 0.15 and 0.2 um) with a Python model of the cell at all nine corners, in 40 s on two cores in the same run. Each storage node is solved by bisection on its current balance, with the drain current I_spec W/L (IC_f - IC_r) of the fit, VTH straight in VDS between the fits at 50 mV and 1.2 V, Eq. 3 for the access device's body, and the fitted fall of the current above IC = 30. The butterflies go through the same SNM code as the benches, the write margin is the lowest bitline that still holds Q at 1, and the leakage adds up the swept hold currents of the six devices. A candidate must meet every bitcell row at its worst corner with a 15 % guard band (read SNM 115 mV, write margin 230 mV, hold SNM 57.5 mV, leakage 0.85 nA). Of those, the lowest leakage wins, with leakages within 1 % taken as equal and then the smaller drawn area winning. The mismatch and stretch rows are left to the sign-off.
@@ -162,7 +293,7 @@ Voltages are taken in each device's own sense, so the PMOS figures are magnitude
 
 ### Check
 
-The check passes at all 342 fits of the `.ci/run` of commit 7ca4a63 in a clean clone on two cores (2026-12-24). Over all of them the worst gm/ID error is 13.11 % (sg13_lv_nmos 0.3/0.13, ff_cold, IC 9.93) and the worst current error is 12.54 % (sg13_lv_nmos 0.6/0.15, fs_hot, VBS = -0.8 V). The worst errors of the geometries that the cell draws, and of the references, are given below. Every worst gm/ID error lies between IC = 4 and 10, where Eq. 2 falls below the simulated gm/ID.
+The check passes at all 414 fits of the `.ci/run` of commit e6f29bd in a clean clone on two cores (2026-12-24), which sweeps the periphery's grid too. Over all of them the worst gm/ID error is 13.11 % (sg13_lv_nmos 0.3/0.13, ff_cold, IC 9.93) and the worst current error is 13.74 % (sg13_lv_nmos 1.2/0.13, a width of the write driver's grid, ff_hot, VBS = -0.8 V). The worst errors of the geometries that the cell draws, and of the references, are given below. Every worst gm/ID error lies between IC = 2.7 and 10, where Eq. 2 falls below the simulated gm/ID.
 
 | Device | W/L (um) | Worst gm/ID error | Corner | IC | Worst current error | Corner |
 |---|---|---|---|---|---|---|
@@ -182,13 +313,13 @@ The fit window decides how close the short NMOS comes to the bar. The same sweep
 | 0.01 to 30 (used) | 13.11 % | sg13_lv_nmos 0.30/0.13, ff_cold |
 | 0.001 to 100 | 14.75 % | sg13_lv_nmos 0.20/0.13, ff_hot |
 
-The planted fault gmid_sqrt_dropped (Eq. 2 without its square root) reads 70.02 % at worst (sg13_lv_nmos 0.4/0.13, ff_cold) and fails the check at all 342 fits in the sign-off's faults check of the same run.
+The planted fault gmid_sqrt_dropped (Eq. 2 without its square root) reads 70.02 % at worst (sg13_lv_nmos 0.4/0.13, ff_cold) and fails the check at all 414 fits in the sign-off's faults check of the same run.
 
 ### Fit table
 
-The knee lies between 0.82 and 1.27 times 4 kT/q over all 342 fits, so the weak-inversion floor of the reference text holds for the kit's devices to within about a quarter once barrier lowering is taken apart from it. Barrier lowering itself is large. At 50 mV the threshold of the 0.13 um to 0.2 um devices is 24 mV to 68 mV (NMOS) and 13 mV to 56 mV (PMOS) above the saturated one, and the cell model takes VTH straight in VDS between the two. theta, the fall of the current above the fit window, is at most 1.28 /V.
+The knee lies between 0.82 and 1.30 times 4 kT/q over all 414 fits, so the weak-inversion floor of the reference text holds for the kit's devices to within about a quarter once barrier lowering is taken apart from it. Barrier lowering itself is large. At 50 mV the threshold of the 0.13 um to 0.2 um devices is 24 mV to 70 mV (NMOS) and 13 mV to 56 mV (PMOS) above the saturated one, and the cell model takes VTH straight in VDS between the two. theta, the fall of the current above the fit window, is at most 1.28 /V.
 
-Figures of the geometries that the cell draws and of the references, from the same run (ngspice 45 and the kit's PSP models), copied from build/fit/table.md, which holds all 342 fits.
+Figures of the geometries that the cell draws and of the references, from the same run (ngspice 45 and the kit's PSP models), copied from build/fit/table.md, which holds all 414 fits.
 
 | Device | W/L (um) | Corner | VTH (mV) | n | I_spec (nA) | gamma (V^0.5) | 2 phiF (V) | VTH at 50 mV (mV) | theta (1/V) | Knee (mV) | 4 kT/q (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|

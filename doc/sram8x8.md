@@ -27,11 +27,11 @@
 
 ADDR, DIN and WE must hold their values after WLE falls until every word line is low. A new address that reaches the row decoder before the word line has fallen opens a second word while the bitlines still carry the written data, and overwrites it. On the lone bitcell (schematic, no bitline or word-line load), a word-line pulse of 20 ps between 20 ps edges already overwrites the cell at tt, ff, fs_hot and the cold slow corners, so no glitch on a row can be tolerated.
 
-The hold time was measured with the `row_driver` bench on the schematic row driver and a row of eight schematic bitcells at ss_cold, on a rail of 0.6 V (`signoff sim signoff/sherd.toml row_driver --corner ss_cold --schematic`, 2026-12-24). WLE_N came from a NAND2 of kit devices on VDD standing in for the gate in sherd_power. From WLE falling to the word line below 20 % of the rail took 0.125 ns (0.169 ns on a rail of 1.2 V). The sequencer keeps ADDR, DIN and WE until the start of the next cycle, 2 ns after WLE falls, which leaves a factor of 16. The word line falls through an NMOS whose gate WLE_N swings to VDD, so the hold time barely grows as VDDA drops. The figure after extraction is printed by the sign-off at ss_cold and ff_hot (row `row_hold`), and the macro bench will measure it again with the real gate.
+The hold time was measured with the `row_driver` bench on the schematic row driver and a row of eight schematic bitcells at ss_cold, on a rail of 0.6 V (`signoff sim signoff/sherd.toml row_driver --corner ss_cold --schematic` at commit e6f29bd, 2026-12-24). WLE_N came from a NAND2 of kit devices on VDD standing in for the gate in `sherd_power`, and the word line was fully up (100 % of its rail) when WLE fell. From WLE falling to the word line below 20 % of the rail took 0.119 ns. After extraction the sign-off gives 0.222 ns at ss_cold and 0.184 ns at ff_hot (row `row_hold`, in the datasheet). The sequencer keeps ADDR, DIN, WE and SLEEP until the start of the next cycle, 2 ns after WLE falls, which leaves a factor of 9 over the extracted figure. The word line falls through an NMOS whose gate WLE_N swings to VDD, so the hold time barely grows as VDDA drops (0.312 ns on the full 1.2 V rail after extraction at ss_cold, against 0.222 ns at 0.6 V). The macro bench will measure it again with the real gate.
 
 ## Periphery
 
-Each column has a precharge cell above the array and a write driver and a sense cell below it. Each row has a row driver at the left of the array. The cells are described with their sizes and figures in the datasheet.
+Each column has a precharge cell above the array and a write driver and a sense cell below it. Each row has a row driver at the left of the array. The cells are described with their sizes and figures in the datasheet. Each is clean on its own, and the write driver is also clean butted under the bitcell. The sense cell is not yet clean butted under the write driver: its Metal2 at x 1.105 to 1.305 um and 2.43 to 2.63 um stops 60 nm below its top edge, where the write driver's VSS track (x 1.19 to 1.39 um) and BLB track reach its bottom edge, so the macro must leave a Metal2 space between the two or one of them must be redrawn.
 
 | Cell | Function | Supply |
 |---|---|---|
@@ -40,7 +40,7 @@ Each column has a precharge cell above the array and a write driver and a sense 
 | `sherd_sense` | an inverter on BL whose trip point is the sense threshold, and a NOR of its output with SLEEP that drives DOUT | VDDA, and VDD for the NOR |
 | `sherd_row_driver` | DEC_N = NAND3 of the row's address literals, WL = NOR2(DEC_N, WLE_N) | VDDA |
 
-The sense's NOR runs on VDD and takes READ_N from VDDA, so its pull-down must win against a PMOS whose gate sits only at VDDA while the rail is low in a wake. It is skewed for that, with NMOS of 0.6 um and series PMOS of 0.3 um, and reads a stored 0 as soon as VDDA passes 0.47 V to 0.58 V over the nine corners (schematic, ngspice DC sweep of VDDA with VDD at 1.2 V). Below that, DOUT of a 0 reads 1. The `sense` bench prints the figure as `low_rail_mv`, which must stay below 600 mV.
+The sense's NOR runs on VDD and takes READ_N from VDDA, so its pull-down must win against a PMOS whose gate sits only at VDDA while the rail is low in a wake. It is skewed for that, with NMOS of 0.6 um and series PMOS of 0.3 um, and reads a stored 0 as soon as VDDA passes 0.47 V to 0.58 V over the nine corners (a throwaway DC sweep of VDDA on the schematic devices with VDD at 1.2 V, 2026-12-24, not kept). Below that, DOUT of a 0 reads 1. The `sense` bench prints the figure as `low_rail_mv`, which must stay below 600 mV.
 
 The write driver pulls only the bitline that must go low. The other one stays where the precharge left it, at VDDA, because PCH_N rises 1 ns before WLE. The sense is single-ended, because a cell discharges the bitline of 8 rows (about 8 fF) in well under a nanosecond and a latch would need a timing signal that the macro does not have.
 
