@@ -10,10 +10,10 @@ sys.path[:0] = [str(HERE.parent), str(HERE)]
 
 import draw  # noqa: E402
 from draw import (  # noqa: E402
-    ACTIV_OVER_CONTACT, ACTIV_SPACE, CONTACT, CONTACT_TO_NARROW_GATE, CONTACTED, CUT, GRID, METAL,
-    NWELL_OVER_P, NWELL_OVER_TIE, NWELL_TO_N, NWELL_TO_TIE, POLY_CONTACT_TO_ACTIV, POLY_ENDCAP, POLY_OVER_CONTACT,
-    POLY_SPACE, POLY_TO_ACTIV, PSD_AREA, PSD_OVER_P_CONTACT, PSD_OVER_P_IN_NWELL, PSD_OVER_P_IN_PWELL,
-    PSD_OVER_PGATE, PSD_OVER_TIE, PSD_TO_N_CONTACT, PSD_TO_N_IN_NWELL, PSD_TO_NGATE, TIE_OVER_PSD, Gate, on_grid,
+    ACTIV_OVER_CONTACT, ACTIV_SPACE, CONTACT, CONTACTED, CONTACT_TO_NARROW_GATE, CUT, GRID, METAL, NWELL_OVER_P,
+    NWELL_OVER_TIE, NWELL_TO_N, NWELL_TO_TIE, POLY_CONTACT_TO_ACTIV, POLY_ENDCAP, POLY_OVER_CONTACT, POLY_SPACE,
+    POLY_TO_ACTIV, PSD_AREA, PSD_OVER_PGATE, PSD_OVER_P_CONTACT, PSD_OVER_P_IN_NWELL, PSD_OVER_P_IN_PWELL,
+    PSD_OVER_TIE, PSD_TO_NGATE, PSD_TO_N_CONTACT, PSD_TO_N_IN_NWELL, RAIL_VIA, TIE_OVER_PSD, Gate, on_grid,
 )
 
 NAME = "sherd_bitcell"
@@ -27,13 +27,9 @@ EDGE_CONTACT = draw.CONTACT_SPACE // 2 + HALF  # a contact that the mirrored nei
 TO_GATE = HALF + CONTACT_TO_NARROW_GATE
 # A poly contact just clear of the diffusion beside it
 PAD_CONTACT = REGION + POLY_CONTACT_TO_ACTIV + HALF
-M1, M2, M3, M4 = METAL["Metal1"], METAL["Metal2"], METAL["Metal3"], METAL["Metal4"]
-CONT, VIA1, VIA2, VIA3 = CUT["Cont"], CUT["Via1"], CUT["Via2"], CUT["Via3"]
+M1, M2, M3 = METAL["Metal1"], METAL["Metal2"], METAL["Metal3"]
+CONT, VIA1, VIA2 = CUT["Cont"], CUT["Via1"], CUT["Via2"]
 VIA1_PAD = (VIA1.size + 2 * VIA1.below_end, VIA1.size + 2 * VIA1.below)  # Metal1 under a via, endcaps along x
-# VSS rails on Metal3 along the top and bottom edges. Their vias sit half a via space from the edge,
-# because the mirrored neighbour puts its own in the same place.
-RAIL_VIA = VIA2.space // 2 + VIA2.size // 2
-RAIL = RAIL_VIA + VIA2.size // 2 + VIA2.above
 VSS_PAD = 300  # Metal2 landing of each VSS via stack
 
 
@@ -296,13 +292,7 @@ def build(pd, ax, pu):
         draw.square(target, "Via2", cell.x_vss, height - RAIL_VIA, VIA2.size)
 
     # Metal3: VSS rails and the word line, and a Metal4 strap that joins the rails across the word line
-    canvas.rect("Metal3", 0, 0, width, RAIL)
-    canvas.rect("Metal3", 0, height - RAIL, width, height)
-    strap = width // 2
-    strap_half = VIA3.size // 2 + VIA3.above_end
-    canvas.rect("Metal4", strap - strap_half, 0, strap + strap_half, height)
-    for y in (RAIL_VIA, height - RAIL_VIA):
-        draw.square(canvas, "Via3", strap, y, VIA3.size)
+    draw.vss_rails(canvas, width, height, strap=width // 2)
     canvas.rect("Metal3", 0, y0 - M3.width // 2, width, y0 + M3.width // 2)
 
     # ports

@@ -143,6 +143,12 @@ METAL = {metal.name: metal for metal in METALS}
 CUT = {cut.name: cut for cut in CUTS}
 
 
+# VSS rails on Metal3 along the top and bottom edges of every cell. Their Via2 sit half a via space from
+# the edge, because a mirrored neighbour puts its own in the same place.
+RAIL_VIA = CUT["Via2"].space // 2 + CUT["Via2"].size // 2
+RAIL = RAIL_VIA + CUT["Via2"].size // 2 + CUT["Via2"].above
+
+
 # Canvas
 
 class Canvas:
@@ -400,6 +406,18 @@ def well_tie(canvas, x, y):
     contact(canvas, x, y)
     pad(canvas, "Metal1", x, y, CONTACT, CONTACT + 2 * CUT["Cont"].above_end)
     return square(canvas, "NWell", x, y, max(side + 2 * NWELL_OVER_TIE, rule("NW_a")))
+
+
+def vss_rails(canvas, width, height, strap=None):
+    """The two VSS rails across the width, joined by a Metal4 strap centred on x = strap where one is given."""
+    canvas.rect("Metal3", 0, 0, width, RAIL)
+    canvas.rect("Metal3", 0, height - RAIL, width, height)
+    if strap is not None:
+        cut = CUT["Via3"]
+        half = cut.size // 2 + cut.above_end
+        canvas.rect("Metal4", strap - half, 0, strap + half, height)
+        for y in (RAIL_VIA, height - RAIL_VIA):
+            square(canvas, "Via3", strap, y, cut.size)
 
 
 # Labels

@@ -10,10 +10,10 @@ sys.path[:0] = [str(HERE.parent), str(HERE)]
 
 import draw  # noqa: E402
 from draw import (  # noqa: E402
-    ACTIV_OVER_CONTACT, ACTIV_WIDTH, CONTACT, CONTACT_SPACE, CONTACTED, CUT, GRID, METAL, NWELL_OVER_P,
-    NWELL_OVER_TIE, NWELL_TO_TIE, POLY_ENDCAP, POLY_OVER_CONTACT, POLY_SPACE, POLY_TO_ACTIV, POLY_WIDTH,
-    PSD_AREA, PSD_OVER_P_IN_NWELL, PSD_OVER_P_IN_PWELL, PSD_OVER_PGATE, PSD_SPACE,
-    PSD_TO_N_CONTACT, PSD_WIDTH, TIE_OVER_PSD, Contacted, Gate, on_grid,
+    ACTIV_OVER_CONTACT, ACTIV_WIDTH, CONTACT, CONTACTED, CONTACT_SPACE, CUT, GRID, METAL, NWELL_OVER_P,
+    NWELL_OVER_TIE, NWELL_TO_TIE, POLY_ENDCAP, POLY_OVER_CONTACT, POLY_SPACE, POLY_TO_ACTIV, POLY_WIDTH, PSD_AREA,
+    PSD_OVER_PGATE, PSD_OVER_P_IN_NWELL, PSD_OVER_P_IN_PWELL, PSD_SPACE, PSD_TO_N_CONTACT, PSD_WIDTH, RAIL,
+    RAIL_VIA, TIE_OVER_PSD, Contacted, Gate, on_grid,
 )
 
 NAME = "sherd_precharge"
@@ -28,14 +28,12 @@ DATA_TRACKS = [(885, 1085), (2010, 2210)]
 
 HALF = CONTACT // 2
 M1, M2, M3, M4 = METAL["Metal1"], METAL["Metal2"], METAL["Metal3"], METAL["Metal4"]
-CONT, VIA1, VIA2, VIA3 = CUT["Cont"], CUT["Via1"], CUT["Via2"], CUT["Via3"]
+CONT, VIA1, VIA2 = CUT["Cont"], CUT["Via1"], CUT["Via2"]
 VIA1_PAD = (VIA1.size + 2 * VIA1.below_end, VIA1.size + 2 * VIA1.below)  # Metal1 under a via, endcaps along x
 # Metal1 over a column of contacts takes its endcaps across, so it may stop flush with the end contacts.
 STRAP = CONTACT + 2 * CONT.above_end
 CONTACT_PITCH = CONTACT + CONTACT_SPACE
 POLY_PAD = CONTACT + 2 * POLY_OVER_CONTACT
-RAIL_VIA = VIA2.space // 2 + VIA2.size // 2
-RAIL = RAIL_VIA + VIA2.size // 2 + VIA2.above
 
 # Shapes other than the full-width Metal3 and the n-well keep half a space from the side edges.
 EDGE_ACTIV = draw.ACTIV_SPACE // 2
@@ -262,13 +260,8 @@ def build(charge, equalise):
     draw.square(canvas, "Via2", cell.x_vss, RAIL_VIA, VIA2.size)
 
     # VSS rails, joined by a Metal4 strap over the middle as in the bitcell
-    canvas.rect("Metal3", 0, 0, width, RAIL)
-    canvas.rect("Metal3", 0, height - RAIL, width, height)
     middle = width // 2
-    strap_half = VIA3.size // 2 + VIA3.above_end
-    canvas.rect("Metal4", middle - strap_half, 0, middle + strap_half, height)
-    for y in (RAIL_VIA, height - RAIL_VIA):
-        draw.square(canvas, "Via3", middle, y, VIA3.size)
+    draw.vss_rails(canvas, width, height, strap=middle)
 
     # ports
     draw.label(canvas, "Metal2", "BL", sum(BL_TRACK) // 2, cell.y_route)

@@ -10,10 +10,11 @@ sys.path[:0] = [str(HERE.parent), str(HERE)]
 
 import draw  # noqa: E402
 from draw import (  # noqa: E402
-    ACTIV_OVER_CONTACT, ACTIV_SPACE, CONTACT, CONTACT_SPACE, CONTACT_TO_GATE, CONTACT_TO_NARROW_GATE, CONTACTED,
+    ACTIV_OVER_CONTACT, ACTIV_SPACE, CONTACT, CONTACTED, CONTACT_SPACE, CONTACT_TO_GATE, CONTACT_TO_NARROW_GATE,
     CUT, GRID, METAL, NWELL_OVER_P, NWELL_OVER_TIE, NWELL_TO_N, POLY_CONTACT_TO_ACTIV, POLY_ENDCAP,
-    POLY_OVER_CONTACT, POLY_SPACE, POLY_TO_ACTIV, PSD_AREA, PSD_OVER_P_CONTACT, PSD_OVER_P_IN_NWELL,
-    PSD_OVER_P_IN_PWELL, PSD_OVER_PGATE, PSD_OVER_TIE, PSD_SPACE, PSD_TO_N, PSD_TO_N_CONTACT, TIE_OVER_PSD, on_grid,
+    POLY_OVER_CONTACT, POLY_SPACE, POLY_TO_ACTIV, PSD_AREA, PSD_OVER_PGATE, PSD_OVER_P_CONTACT,
+    PSD_OVER_P_IN_NWELL, PSD_OVER_P_IN_PWELL, PSD_OVER_TIE, PSD_SPACE, PSD_TO_N, PSD_TO_N_CONTACT, RAIL_VIA,
+    TIE_OVER_PSD, on_grid,
 )
 
 NAME = "sherd_row_driver"
@@ -31,8 +32,6 @@ POLY_PAD = HALF + POLY_OVER_CONTACT  # half side of the poly around a gate conta
 CONT_END = HALF + CONT.above_end  # Metal1 endcap half length over a contact
 VIA1_END, VIA1_SIDE = VIA1.size // 2 + VIA1.below_end, VIA1.size // 2 + VIA1.below  # Metal1 around a Via1
 VIA_M2_END, VIA_M2_SIDE = VIA1.size // 2 + VIA1.above_end, VIA1.size // 2 + VIA1.above  # Metal2 around Via1 or Via2
-RAIL_VIA = VIA2.space // 2 + VIA2.size // 2
-RAIL = RAIL_VIA + VIA2.size // 2 + VIA2.above
 # Half spacings kept from an edge that a mirrored or unknown neighbour faces
 EDGE_ACTIV, EDGE_POLY, EDGE_PSD = ACTIV_SPACE // 2, POLY_SPACE // 2, PSD_SPACE // 2
 EDGE_M1, EDGE_M2, EDGE_M3 = M1.space // 2, M2.space // 2, M3.space // 2
@@ -428,8 +427,7 @@ def draw_wells(canvas, cell):
 
 def draw_rails(canvas, cell):
     width = cell.width
-    canvas.rect("Metal3", 0, 0, width, RAIL)
-    canvas.rect("Metal3", 0, HEIGHT - RAIL, width, HEIGHT)
+    draw.vss_rails(canvas, width, HEIGHT)
     # the two rails meet in the cell, on a Metal3 strap along the left edge
     canvas.rect("Metal3", EDGE_M3, 0, EDGE_M3 + M3.width, HEIGHT)
     first = cell.columns[0] + cell.wv // 2

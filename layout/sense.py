@@ -10,10 +10,10 @@ sys.path[:0] = [str(HERE.parent), str(HERE)]
 
 import draw  # noqa: E402
 from draw import (  # noqa: E402
-    ACTIV_OVER_CONTACT, CONTACT, CONTACT_TO_NARROW_GATE, CONTACTED, CUT, GRID, METAL, NWELL_OVER_P,
-    NWELL_OVER_TIE, NWELL_TO_N, NWELL_TO_TIE, POLY_CONTACT_TO_ACTIV, POLY_ENDCAP, POLY_OVER_CONTACT, POLY_TO_ACTIV,
-    POLY_WIDTH, PSD_AREA, PSD_OVER_P_IN_NWELL, PSD_OVER_P_IN_PWELL, PSD_OVER_PGATE, PSD_SPACE, PSD_TO_N,
-    PSD_TO_N_CONTACT, PSD_TO_N_IN_NWELL, PSD_TO_NGATE, Gate, on_grid,
+    ACTIV_OVER_CONTACT, CONTACT, CONTACTED, CONTACT_TO_NARROW_GATE, CUT, GRID, METAL, NWELL_OVER_P,
+    NWELL_OVER_TIE, NWELL_TO_N, NWELL_TO_TIE, POLY_CONTACT_TO_ACTIV, POLY_ENDCAP, POLY_OVER_CONTACT,
+    POLY_TO_ACTIV, POLY_WIDTH, PSD_AREA, PSD_OVER_PGATE, PSD_OVER_P_IN_NWELL, PSD_OVER_P_IN_PWELL, PSD_SPACE,
+    PSD_TO_N, PSD_TO_NGATE, PSD_TO_N_CONTACT, PSD_TO_N_IN_NWELL, RAIL, RAIL_VIA, Gate, on_grid,
 )
 
 NAME = "sherd_sense"
@@ -23,7 +23,7 @@ DEVICES = ("sense_n", "sense_p", "gate_n", "gate_p")
 RANGES = {"sense_n": (0.15, 0.6), "sense_p": (0.15, 1.0), "gate_n": (0.15, 0.6), "gate_p": (0.3, 1.0)}
 
 M1, M2, M3 = METAL["Metal1"], METAL["Metal2"], METAL["Metal3"]
-CONT, VIA1, VIA2, VIA3 = CUT["Cont"], CUT["Via1"], CUT["Via2"], CUT["Via3"]
+CONT, VIA1, VIA2 = CUT["Cont"], CUT["Via1"], CUT["Via2"]
 HALF = CONTACT // 2
 REGION = HALF + ACTIV_OVER_CONTACT  # half length of a contacted region along its row
 POLY_PAD = HALF + POLY_OVER_CONTACT
@@ -47,11 +47,7 @@ VDD_TIE_X = 475
 # A shape that the mirrored neighbour does not meet on the same net keeps half a space from the side edges.
 P_EDGE = max(NWELL_OVER_P, PSD_SPACE // 2 + PSD_OVER_P_IN_NWELL)  # p+ in a well that ends at the edge
 
-# Metal3 along the edges, with the rail vias half a via space in, as in the bitcell
-RAIL_VIA = VIA2.space // 2 + VIA2.size // 2
-RAIL = RAIL_VIA + VIA2.size // 2 + VIA2.above
 STRAP = WIDTH // 2  # Metal4 strap that joins the rails, where the bitcell has its own
-STRAP_HALF = VIA3.size // 2 + VIA3.above_end
 
 # The substrate tie's pSD is tall and narrow so that it fits between the NOR's SLEEP gate and the edge.
 TIE_PSD_WIDTH = TIE + 2 * PSD_OVER_P_IN_PWELL
@@ -353,13 +349,9 @@ def build(sense_n, sense_p, gate_n, gate_p):
     draw.square(canvas, "Via2", cell.x_tie, rail_via, VIA2.size)
 
     # Metal3: VSS rails, VDD and SLEEP lines across the width, and a Metal4 strap that joins the rails
-    canvas.rect("Metal3", 0, 0, WIDTH, RAIL)
-    canvas.rect("Metal3", 0, height - RAIL, WIDTH, height)
+    draw.vss_rails(canvas, WIDTH, height, strap=STRAP)
     canvas.rect("Metal3", 0, vdd - M3.width // 2, WIDTH, vdd + M3.width // 2)
     canvas.rect("Metal3", 0, cell.y_sleep - M3.width // 2, WIDTH, cell.y_sleep + M3.width // 2)
-    canvas.rect("Metal4", STRAP - STRAP_HALF, 0, STRAP + STRAP_HALF, height)
-    for y in (RAIL_VIA, height - RAIL_VIA):
-        draw.square(canvas, "Via3", STRAP, y, VIA3.size)
 
     # ports
     draw.label(canvas, "Metal2", "BL", BL_X, height - RAIL)

@@ -10,10 +10,10 @@ sys.path[:0] = [str(HERE.parent), str(HERE)]
 
 import draw  # noqa: E402
 from draw import (  # noqa: E402
-    ACTIV_OVER_CONTACT, ACTIV_SPACE, CONTACT, CONTACT_TO_GATE, CONTACTED, CUT, GRID, METAL, NWELL_OVER_P,
+    ACTIV_OVER_CONTACT, ACTIV_SPACE, CONTACT, CONTACTED, CONTACT_TO_GATE, CUT, GRID, METAL, NWELL_OVER_P,
     NWELL_OVER_TIE, NWELL_TO_N, POLY_CONTACT_TO_ACTIV, POLY_ENDCAP, POLY_OVER_CONTACT, POLY_SPACE, POLY_TO_ACTIV,
-    PSD_AREA, PSD_OVER_P_CONTACT, PSD_OVER_P_IN_NWELL, PSD_OVER_P_IN_PWELL, PSD_OVER_PGATE, PSD_OVER_TIE, PSD_SPACE,
-    PSD_TO_N_CONTACT, PSD_TO_NGATE, TIE_OVER_PSD, Contacted, Gate, on_grid,
+    PSD_AREA, PSD_OVER_PGATE, PSD_OVER_P_CONTACT, PSD_OVER_P_IN_NWELL, PSD_OVER_P_IN_PWELL, PSD_OVER_TIE,
+    PSD_SPACE, PSD_TO_NGATE, PSD_TO_N_CONTACT, RAIL, RAIL_VIA, TIE_OVER_PSD, Contacted, Gate, on_grid,
 )
 
 NAME = "sherd_write_driver"
@@ -37,8 +37,6 @@ VIA1_END = VIA1.size // 2 + VIA1.below_end  # and at its ends
 EDGE_ACTIV, EDGE_POLY, EDGE_M1, EDGE_PSD = ACTIV_SPACE // 2, POLY_SPACE // 2, M1.space // 2, PSD_SPACE // 2
 # VSS rails on Metal3, as in the bitcell. Butted rails make a line wider than the wide-metal rule's width, so
 # WRITE keeps the wide-metal space from them.
-RAIL_VIA = VIA2.space // 2 + VIA2.size // 2
-RAIL = RAIL_VIA + VIA2.size // 2 + VIA2.above
 RAIL_TO_WRITE = draw.rule("Mn_e")
 
 
@@ -336,8 +334,7 @@ def build(invert_n, invert_p, enable, data):
         canvas.rect("Metal2", x - half, 0, x + half, height)
 
     # Metal3: VSS rails on both edges, joined by the spine, and WRITE
-    canvas.rect("Metal3", 0, 0, width, RAIL)
-    canvas.rect("Metal3", 0, height - RAIL, width, height)
+    draw.vss_rails(canvas, width, height)
     for y in (RAIL_VIA, height - RAIL_VIA):
         draw.square(canvas, "Via2", cell.x_vss, y, VIA2.size)
     canvas.rect("Metal3", 0, cell.y_write_m3 - M3.width // 2, width, cell.y_write_m3 + M3.width // 2)
