@@ -27,9 +27,8 @@ FALL_RAILS = (1.2, 0.6)  # VDDA in active mode and low in the wake
 SENSE_WINDOW = (0.4, 0.6)  # sense trip as a share of VDDA
 # Points of each integral over the voltage swing
 POINTS = 400
-STEPS = 40
 
-# Sized devices, with the grid entry that lists their choices
+# The devices that the sizing chooses, by block
 SIZED = {
     "precharge": ("charge", "equalise"),
     "write_driver": ("enable", "data"),
@@ -168,7 +167,7 @@ def cell_devices(devices, table):
     return cell.Cell(found["pd"], found["ax"], found["pu"])
 
 
-# Figures, one function for each sized device; each returns the figure and whether it meets its target
+# Figures, one function for each sized device
 
 def restore_ns(devices, width, load, supply):
     charge = devices(sizes.PMOS, width)
@@ -248,6 +247,29 @@ def pick(options, corner_names, evaluate, bar):
     return None, None, None, refused
 
 
+def pick_pair(pairs, corner_names, share, middle, reach):
+    """The sense pair whose trip stays within `reach` of `middle` at every corner: the smallest in total width,
+    then the one whose trip strays least from the middle.
+
+    Returns (pair, worst share, its corner, refused), refused holding (pair, worst share, corner) of each pair
+    smaller than the first that stays inside.
+    """
+    kept, refused = [], []
+    for pair in sorted(pairs, key=lambda pair: (round(sum(pair), 6), pair)):
+        shares = {name: share(pair, name) for name in corner_names}
+        low, low_corner = _worst(shares, larger_is_worse=False)
+        high, high_corner = _worst(shares)
+        value, where = (low, low_corner) if middle - low >= high - middle else (high, high_corner)
+        if middle - reach <= low and high <= middle + reach:
+            kept.append((round(sum(pair), 6), abs(value - middle), pair, value, where))
+        elif not kept:
+            refused.append((pair, value, where))
+    if not kept:
+        return None, None, None, refused
+    _, _, pair, value, where = min(kept)
+    return pair, value, where, refused
+
+
 def choose(grid, fits, corner_list, table, measured, write_level):
     """Every sized device, each the smallest choice that meets its target at every corner."""
     by_corner = {corner.name: Devices(fits, corner.name, grid.length) for corner in corner_list}
@@ -286,24 +308,17 @@ def choose(grid, fits, corner_list, table, measured, write_level):
                                                     corner.vdd) for rail in FALL_RAILS),
              FALL_NS)
 
-    # Sense: of the pairs whose trip stays inside the window at every corner, the smallest in total width,
-    # then the one whose trip strays least from the middle of the window.
     middle = sum(SENSE_WINDOW) / 2
-    kept, refused = [], []
-    for pair in sorted(((n, p) for n in grid.sense_n for p in grid.sense_p), key=lambda pair: (sum(pair), pair)):
-        shares = {corner.name: trip_share(by_corner[corner.name], *pair, corner.vdd) for corner in corner_list}
-        low, low_corner = _worst(shares, larger_is_worse=False)
-        high, high_corner = _worst(shares)
-        value, where = (low, low_corner) if middle - low >= high - middle else (high, high_corner)
-        if SENSE_WINDOW[0] <= low and high <= SENSE_WINDOW[1]:
-            kept.append((sum(pair), abs(value - middle), pair, value, where))
-        elif not kept:
-            refused.append((pair, value, where))
-    if not kept:
-        raise PeripheryError(f"no sense pair of the grid keeps its trip within {SENSE_WINDOW} of VDDA at every corner")
-    _, _, pair, value, where = min(kept, key=lambda item: (round(item[0], 6), item[1], item[2]))
+    reach = (SENSE_WINDOW[1] - middle) / limit
+    pairs = [(n, p) for n in grid.sense_n for p in grid.sense_p]
+    pair, value, where, refused = pick_pair(
+        pairs, list(by_name), lambda pair, name: trip_share(by_corner[name], *pair, by_name[name].vdd), middle, reach)
+    if pair is None:
+        raise PeripheryError(f"no sense pair of the grid keeps its trip within {middle - reach:.3g} to "
+                             f"{middle + reach:.3g} of VDDA at every corner")
     choices.append(Choice("sense", ("sense_n", "sense_p"), pair, "sense trip, share of VDDA", "",
-                          f"{SENSE_WINDOW[0]:g} to {SENSE_WINDOW[1]:g}", value, where, refused))
+                          f"{SENSE_WINDOW[0]:g} to {SENSE_WINDOW[1]:g} ({middle - reach:.3g} to {middle + reach:.3g} "
+                          "within the guard band)", value, where, refused))
     return choices
 
 
@@ -321,7 +336,7 @@ def with_choices(table, choices, length):
             values = {name: {"w": choice.size, "l": length} for name in choice.devices}
         for name, entry in values.items():
             table.setdefault(choice.block, {})[name] = entry
-    for block, names in SIZED.items():
+    for block in SIZED:
         for name in sizes.MODELS[block]:
             sizes.device(table, block, name)
     return table

@@ -85,6 +85,27 @@ def test_no_option_meets_its_bar():
     assert option is None and refused[0][1] == float("inf")
 
 
+def test_a_sense_pair_just_outside_its_window_is_refused():
+    shares = {(0.15, 0.15): {"tt": 0.5, "ss_cold": 0.6 + 1e-6, "ff_hot": 0.5},
+              (0.15, 0.2): {"tt": 0.5, "ss_cold": 0.6, "ff_hot": 0.4}}
+    pair, value, corner, refused = periphery.pick_pair(list(shares), CORNERS, lambda pair, name: shares[pair][name], 0.5, 0.1)
+    assert pair == (0.15, 0.2) and corner in ("ss_cold", "ff_hot") and value in (0.6, 0.4)
+    assert refused == [((0.15, 0.15), 0.6 + 1e-6, "ss_cold")]
+
+
+@pytest.mark.parametrize("listing", [[(0.2, 0.15), (0.15, 0.2)], [(0.15, 0.2), (0.2, 0.15)]])
+def test_of_two_pairs_of_one_width_the_central_one_is_taken(listing):
+    shares = {(0.2, 0.15): {"tt": 0.45, "ss_cold": 0.47, "ff_hot": 0.46},
+              (0.15, 0.2): {"tt": 0.52, "ss_cold": 0.51, "ff_hot": 0.53}}
+    pair, value, corner, _ = periphery.pick_pair(listing, CORNERS, lambda pair, name: shares[pair][name], 0.5, 0.1)
+    assert (pair, value, corner) == ((0.15, 0.2), 0.53, "ff_hot")
+
+
+def test_no_sense_pair_inside_its_window():
+    pair, _, _, refused = periphery.pick_pair([(0.15, 0.15)], CORNERS, lambda pair, name: 0.7, 0.5, 0.1)
+    assert pair is None and refused == [((0.15, 0.15), 0.7, "tt")]
+
+
 # Inputs
 
 GRID = """

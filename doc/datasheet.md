@@ -200,7 +200,7 @@ The sense is single-ended. An inverter on VDDA reads BL, and its trip point is t
 
 | Device | W/L (um) | What set it |
 |---|---|---|
-| SENSE_N, SENSE_P | 0.15/0.13, 0.15/0.13 | EKV: the inverter's trip point within 40 % to 60 % of VDDA at every corner, which leaves either bitline value 40 % of the supply; 0.428 at fs_hot. The smallest pair of the grid already meets it. |
+| SENSE_N, SENSE_P | 0.15/0.13, 0.15/0.13 | EKV: the inverter's trip point within 40 % to 60 % of VDDA at every corner (41.3 % to 58.7 % with the guard band), which leaves either bitline value 40 % of the supply; 0.428 at fs_hot. The smallest pair of the grid already meets it. |
 | GATE_N0, GATE_N1, GATE_P0, GATE_P1 | 0.6/0.13, 0.3/0.13 | by hand: the NOR is skewed so that its pull-down wins while READ_N sits only at VDDA in a wake (review case P9-2). DOUT then reads a stored 0 from VDDA = 0.47 V to 0.58 V over the nine corners (a throwaway DC sweep of VDDA on the schematic devices, 2026-12-24, not kept; the bench measures it after extraction below). |
 
 The `sense` bench sweeps BL into one copy of the cell for the trip point, where READ_N equals BL, and sweeps the rail of a second copy that reads a 0 for the lowest VDDA at which DOUT is below half of VDD. Three read cycles on a precharged column then read a 0, a 1, and the 1 again with SLEEP high. `sense_errors` counts wrong DOUT at each WLE fall, and `sense_ns` is the read of the 0 from the word line rising to DOUT falling.
