@@ -19,13 +19,12 @@ def plan(args):
 
 
 def periphery_command(args):
-    netlists = [os.path.join(args.netlists, f"{name}.spice") for name in ("sherd_precharge", "sherd_write_driver", "sherd_sense")]
     work = os.path.join(args.out or str(size.OUT), "loads")
-    result = periphery.size_periphery(args.fit, args.limits, args.search, args.sizes, args.bitcell, netlists, work)
+    result = periphery.size_periphery(args.fit, args.limits, args.search, args.sizes, args.bitcell, args.netlists, work)
     for choice in result[1]:
         print(f"{choice.block}: {', '.join(choice.devices)} {periphery.size_text(choice)}, "
               f"{choice.figure} {choice.worst:.3g} {choice.unit} at {choice.corner}")
-    targets = (args.sizes, args.report)
+    targets = (args.sizes, args.report or str(periphery.REPORT))
     if args.out:
         targets = (os.path.join(args.out, "sizes.toml"), os.path.join(args.out, "periphery.md"))
     for path in periphery.write(*result, *targets):
@@ -40,7 +39,7 @@ def size_command(args):
     chosen = result.chosen
     print(f"chose {chosen.candidate.text()}: {chosen.leakage * 1e3:.3f} pA, {chosen.area:.3f} um2, "
           f"{len([item for item in result.ranked if item.passed])} of {result.total} candidates pass")
-    targets = (args.sizes, args.report, args.model)
+    targets = (args.sizes, args.report or str(size.REPORT), args.model)
     if args.out:
         targets = tuple(os.path.join(args.out, name) for name in ("sizes.toml", "sizing.md", "model.json"))
     for path in size.write(result, args.fit, args.limits, args.search, args.sizes, *targets):
@@ -82,7 +81,7 @@ def main(argv=None):
     sizing.add_argument("--netlists", default=str(sizes.ROOT / "build" / "netlists"),
                         help="folder of the periphery netlists, for the bitline load")
     sizing.add_argument("--model", default=str(size.OUT / "model.json"), help="model figures for sherd confirm")
-    sizing.add_argument("--out", help="write sizes.toml, sizing.md and model.json in this folder instead")
+    sizing.add_argument("--out", help="write sizes.toml and the report (and model.json for the cell) in this folder instead")
     sizing.add_argument("--jobs", type=int, default=cores(), help="corners scored at a time")
 
     checking = commands.add_parser("confirm", help="run the benches on the sized cell beside the model's figures")
@@ -94,8 +93,6 @@ def main(argv=None):
             for path in netlist.write(args.out, args.sizes):
                 print(f"wrote {path}")
         elif args.command == "size":
-            if args.report is None:
-                args.report = str(periphery.REPORT if args.block == "periphery" else size.REPORT)
             return size_command(args)
         elif args.command == "confirm":
             return confirm.command(args.model, args.out)

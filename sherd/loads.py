@@ -14,7 +14,8 @@ SUPPLY = 1.2
 # The node ramps from 0 V to SUPPLY over RAMP and settles until END; the charge drawn over the whole
 # ramp divided by SUPPLY is the node's large-signal capacitance.
 START, RAMP, END = 1e-9, 2e-9, 5e-9
-MARK = "xmark mark 0 0 0 sg13_lv_nmos w=0.15u l=0.13u\n"
+# The cells on a column's bitline besides the array
+COLUMN = ("sherd_precharge", "sherd_write_driver", "sherd_sense")
 
 
 class LoadError(Exception):
@@ -53,37 +54,34 @@ def deck(kind, includes, cells):
     text = f"* SHERD {kind} load of the array\n"
     text += f".lib {spice.models() / 'cornerMOSlv.lib'} mos_tt\n.temp 27\n"
     text += "".join(f".include {name}\n" for name in includes)
-    text += f"vdda vdda 0 {SUPPLY}\nvdd vdd 0 {SUPPLY}\n{sources}v{node} {node} 0 {ramp}\n{body}\n{MARK}"
+    text += f"vdda vdda 0 {SUPPLY}\nvdd vdd 0 {SUPPLY}\n{sources}v{node} {node} 0 {ramp}\n{body}\n{spice.MARK}"
     text += (f".control\ntran 2p {END:g}\n"
              f"meas tran drawn integ i(v{node}) from=0 to={END:g}\n"
              f"let load_ff = -1e15 * drawn / {SUPPLY}\nprint load_ff\n"
-             "showmod n.xmark.nsg13_lv_nmos : level\n.endc\n.end\n")
+             f"{spice.SHOWMOD}.endc\n.end\n")
     return text
 
 
 def measure(folder, bitcell=EXTRACTED, netlists=None):
-    """The bitline load (eight cells and the column periphery) and the word-line load (eight cells) at tt."""
-    bitcell = Path(bitcell)
-    if not bitcell.is_file():
+    """The bitline load (eight cells and, where `netlists` names their folder, the column's cells) and the
+    word-line load (eight cells) at tt."""
+    sources = [Path(bitcell)]
+    if not sources[0].is_file():
         raise LoadError(f"{bitcell}: no bitcell netlist; run `signoff extract signoff/sherd.toml sherd_bitcell`")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(bitcell, folder / "sherd_bitcell.spice")
-    includes, cells = ["sherd_bitcell.spice"], set()
-    for path in netlists or []:
-        path = Path(path)
+    if netlists is not None:
+        sources += [Path(netlists) / f"{name}.spice" for name in COLUMN]
+    for path in sources[1:]:
         if not path.is_file():
             raise LoadError(f"{path}: no such netlist")
-        shutil.copy(path, folder / path.name)
-        includes.append(path.name)
-        cells.add(path.stem)
+    includes = ["sherd_bitcell.spice"] + [path.name for path in sources[1:]]
+    cells = {path.stem for path in sources[1:]}
 
     found = {}
     for kind in ("bitline", "wordline"):
-        run = folder / kind
-        run.mkdir(exist_ok=True)
-        for name in includes:
-            shutil.copy(folder / name, run / name)
+        run = Path(folder) / kind
+        run.mkdir(parents=True, exist_ok=True)
+        for source, name in zip(sources, includes):
+            shutil.copy(source, run / name)
         (run / "load.sp").write_text(deck(kind, includes, cells))
         stdout, _ = spice.run(run, "load.sp")
         match = re.search(r"^load_ff = (\S+)$", stdout, re.MULTILINE)

@@ -8,6 +8,10 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 # Printed by showmod for a device that the kit's OSDI model built.
 PSP_MARK = "PSP103VA"
+# A kit device of no circuit's, and the control line that shows its model, for decks that have no device of
+# their own at a known path
+MARK = "xmark mark 0 0 0 sg13_lv_nmos w=0.15u l=0.13u\n"
+SHOWMOD = "showmod n.xmark.nsg13_lv_nmos : level\n"
 
 
 class SpiceError(Exception):

@@ -4,8 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from sherd.spice import run as run_ngspice
-from sherd import netlist, sizes
+from sherd import netlist, sizes, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -21,14 +20,19 @@ def run_bench(folder, bench, vdd, extra="", tail="", sizes_path=None, process="t
     netlist.write(folder, sizes_path or sizes.SIZES, ["sherd_bitcell"])
     text = cell.read_text()
     cell.write_text(text.replace(".ends sherd_bitcell", extra + "\n.ends sherd_bitcell"))
-    body = (BENCHES / f"{bench}.sp").read_text().replace("{vdd}", str(vdd))
-    (folder / "bench.sp").write_text(body)
+    return run_top(folder, [cell.name], (BENCHES / f"{bench}.sp").read_text(), vdd, process, temp, tail)
+
+
+def run_top(folder, includes, bench, vdd, process="tt", temp=27, tail=""):
+    """Runs the text of a bench on the netlists `includes` in `folder`; returns the printed figures and the log."""
+    (folder / "bench.sp").write_text(bench.replace("{vdd}", str(vdd)))
     (folder / "top.sp").write_text(
         f"* bench on the kit at {process}\n"
         f".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}\n"
-        f".include {cell.name}\n.param vdd={vdd}\n.temp {temp}\n.include bench.sp\n{tail}\n"
-        ".control\nshowmod n.xdut.xpd0.nsg13_lv_nmos : level\n.endc\n.end\n")
-    stdout, log = run_ngspice(folder, "top.sp")
+        + "".join(f".include {name}\n" for name in includes)
+        + f".param vdd={vdd}\n.temp {temp}\n.include bench.sp\n{tail}\n{spice.MARK}"
+        f".control\n{spice.SHOWMOD}.endc\n.end\n")
+    stdout, log = spice.run(folder, "top.sp")
     figures = {name: float(value) for name, value in
                re.findall(r"^(\w+) = (\S+)$", stdout, re.MULTILINE)}
     return figures, log

@@ -200,7 +200,7 @@ def test_missing_bitcell_or_netlist_fails(tmp_path):
     cell_file = tmp_path / "capacitors.spice"
     cell_file.write_text(CAPACITOR_CELL)
     with pytest.raises(loads.LoadError, match="no such netlist"):
-        loads.measure(tmp_path / "run", cell_file, [tmp_path / "sherd_sense.spice"])
+        loads.measure(tmp_path / "run", cell_file, tmp_path)
 
 
 # The EKV figures against ngspice on the same devices, at tt
@@ -221,8 +221,7 @@ def ngspice_result(folder, circuit, control):
     """The `result` that the control lines print, on `circuit` at tt."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = (f"* periphery figure by ngspice\n.lib {spice.models() / 'cornerMOSlv.lib'} mos_tt\n.temp 27\n"
-            f"{MARK}{circuit}\n.control\n{control}\nprint result\n"
-            "showmod n.xmark.nsg13_lv_nmos : level\n.endc\n.end\n")
+            f"{spice.MARK}{circuit}\n.control\n{control}\nprint result\n{spice.SHOWMOD}.endc\n.end\n")
     (folder / "deck.sp").write_text(deck)
     stdout, _ = spice.run(folder, "deck.sp")
     return float(re.search(r"^result = (\S+)$", stdout, re.MULTILINE).group(1))
@@ -232,7 +231,6 @@ def ngspice_time(folder, circuit, measure):
     return ngspice_result(folder, circuit, f"tran 1p 3n\n{measure}")
 
 
-MARK = "xmark mark 0 0 0 sg13_lv_nmos w=0.15u l=0.13u\n"
 # three fingers of 0.35 um in each of two series PMOS, as the row driver draws them, onto 15 fF
 RISE = ("vdd vdd 0 1.2\nvg g 0 pwl 0 1.2 0.1n 1.2 0.101n 0\ncl wl 0 15f\n.ic v(wl)=0\n"
         "xp0 mid g vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=3\nxp1 wl g mid vdd sg13_lv_pmos w=1.05u l=0.13u ng=3\n")

@@ -1,12 +1,11 @@
 """The periphery's function benches, run with ngspice on the kit at tt, on the real cells and on stand-ins with known answers."""
 import math
-import re
 from pathlib import Path
 
 import pytest
 
 from sherd import netlist, sizes
-from sherd.spice import run as run_ngspice
+from test_benches import run_top
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -25,17 +24,7 @@ def run_bench(folder, bench, cells=None, edits=()):
     for old, new in edits:
         assert old in body, old
         body = body.replace(old, new)
-    (folder / "bench.sp").write_text(body.replace("{vdd}", str(VDD)))
-    includes = "".join(f".include {path.name}\n" for path in paths)
-    (folder / "top.sp").write_text(
-        "* periphery bench on the kit at tt\n"
-        f".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n{includes}"
-        f".param vdd={VDD}\n.temp 27\n.include bench.sp\n"
-        "xmark mark 0 0 0 sg13_lv_nmos w=0.15u l=0.13u\n"
-        ".control\nshowmod n.xmark.nsg13_lv_nmos : level\n.endc\n.end\n")
-    stdout, log = run_ngspice(folder, "top.sp")
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.MULTILINE)}
-    return figures, log
+    return run_top(folder, [path.name for path in paths], body, VDD)
 
 
 # A bitcell of capacitors only: 1 fF on each bitline and 2 fF on the word line
