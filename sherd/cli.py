@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from . import cell, confirm, corners, ekv, fit, loads, netlist, periphery, power, size, sizes, spice, sweep
+from . import cell, confirm, corners, ekv, fit, loads, netlist, periphery, power, size, sizes, spice, sweep, switches
 
 
 def cores():
@@ -14,7 +14,7 @@ def cores():
 def plan(args):
     chosen = corners.pick(corners.load(args.limits), args.corner)
     grid = sizes.load_grid(args.search) if args.search else None
-    extra = periphery.search_geometries(args.search) if args.search else set()
+    extra = (periphery.search_geometries(args.search) | switches.search_geometries(args.search)) if args.search else set()
     return sweep.plan(sizes.load(args.sizes), chosen, grid, extra)
 
 

@@ -59,6 +59,33 @@ CELLS = {
         ("DRIVE_P0", "RISE", "DEC_N", "VDDA", "VDDA", "drive_p"),
         ("DRIVE_P1", "WL", "WLE_N", "RISE", "VDDA", "drive_p"),
     ]),
+    # Break-before-make: HG = SLEEP or CD, CG = SLEEP and HD, where HD and CD are HG and CG through two
+    # inverters each. The clamp turns on only after the header's gate is up, and the header only after the
+    # clamp's gate is down. Every gate sits on VDD, so without VDD the clamp is off.
+    "sherd_power": ("SLEEP VDDA VRET VDD VSS", "power", [
+        ("NOR_N0", "X", "SLEEP", "VSS", "VSS", "gate_n"),
+        ("NOR_N1", "X", "CD", "VSS", "VSS", "gate_n"),
+        ("NOR_P0", "XS", "SLEEP", "VDD", "VDD", "gate_p"),
+        ("NOR_P1", "X", "CD", "XS", "VDD", "gate_p"),
+        ("DRIVE_N", "HG", "X", "VSS", "VSS", "drive_n"),
+        ("DRIVE_P", "HG", "X", "VDD", "VDD", "drive_p"),
+        ("NAND_N0", "Y", "SLEEP", "YS", "VSS", "gate_n"),
+        ("NAND_N1", "YS", "HD", "VSS", "VSS", "gate_n"),
+        ("NAND_P0", "Y", "SLEEP", "VDD", "VDD", "gate_p"),
+        ("NAND_P1", "Y", "HD", "VDD", "VDD", "gate_p"),
+        ("GATE_N", "CG", "Y", "VSS", "VSS", "gate_n"),
+        ("GATE_P", "CG", "Y", "VDD", "VDD", "gate_p"),
+        ("DELAY_N0", "HD1", "HG", "VSS", "VSS", "delay_n"),
+        ("DELAY_P0", "HD1", "HG", "VDD", "VDD", "delay_p"),
+        ("DELAY_N1", "HD", "HD1", "VSS", "VSS", "delay_n"),
+        ("DELAY_P1", "HD", "HD1", "VDD", "VDD", "delay_p"),
+        ("DELAY_N2", "CD1", "CG", "VSS", "VSS", "delay_n"),
+        ("DELAY_P2", "CD1", "CG", "VDD", "VDD", "delay_p"),
+        ("DELAY_N3", "CD", "CD1", "VSS", "VSS", "delay_n"),
+        ("DELAY_P3", "CD", "CD1", "VDD", "VDD", "delay_p"),
+        ("HEADER", "VDDA", "HG", "VDD", "VDD", "header"),
+        ("CLAMP", "VDDA", "CG", "VRET", "VSS", "clamp"),
+    ]),
 }
 
 

@@ -377,8 +377,8 @@ def implied_ratios(ranked, chosen, rows):
 def sizes_text(table):
     """design/sizes.toml from its tables, every block in a fixed order."""
     lines = ["# Device sizes of SHERD, in um. Every netlist and layout is built from this file.",
-             "# The bitcell part is written by `sherd size cell` and the periphery by `sherd size periphery`,",
-             "# which explain them in doc/sizing.md and doc/periphery.md."]
+             "# The bitcell part is written by `sherd size cell`, the periphery by `sherd size periphery` and the",
+             "# power switches by `sherd size power`, which explain them in doc/sizing.md and doc/periphery.md."]
     for block in sizes.blocks(table):
         for name in sizes.MODELS[block]:
             entry = table[block][name]
