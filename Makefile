@@ -17,7 +17,7 @@ FIT_SOURCES := sherd/ekv.py sherd/fit.py
 # Runs a recipe line and prints its wall time, for the CI log.
 timed = @start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv views netlists layouts rules commit-netlists sweeps fit fit-check size extract size-periphery confirm signoff test unit clean
+.PHONY: all venv views netlists layouts rules commit-netlists sweeps fit fit-check size extract size-periphery size-power confirm signoff test unit clean
 
 # Sizing first, then the views of the new sizes, their confirmation and the sign-off. The periphery is
 # sized on the loads of the drawn bitcell, so it follows the cell's views.
@@ -26,6 +26,8 @@ all:
 	$(MAKE) --no-print-directory size
 	$(MAKE) --no-print-directory commit-netlists layouts
 	$(MAKE) --no-print-directory size-periphery
+	$(MAKE) --no-print-directory commit-netlists layouts
+	$(MAKE) --no-print-directory size-power
 	$(MAKE) --no-print-directory commit-netlists layouts
 	$(MAKE) --no-print-directory rules
 	$(MAKE) --no-print-directory confirm
@@ -88,6 +90,13 @@ size-periphery: extract
 	cmp -s build/size/sizes.toml design/sizes.toml || cp build/size/sizes.toml design/sizes.toml
 	cmp -s build/size/periphery.md doc/periphery.md || cp build/size/periphery.md doc/periphery.md
 
+# Header, decap, clamp and the header's gate driver, on the load of the schematic array. Its section goes at
+# the end of the sizing report.
+size-power: netlists
+	$(PY) -m sherd size power --out build/size
+	cmp -s build/size/sizes.toml design/sizes.toml || cp build/size/sizes.toml design/sizes.toml
+	cmp -s build/size/sizing.md doc/sizing.md || cp build/size/sizing.md doc/sizing.md
+
 # Benches on the schematic of the sizes beside the model's figures
 confirm: netlists
 	$(PY) -m sherd confirm --model build/size/model.json --out build/confirm/confirm.md
@@ -110,6 +119,7 @@ test:
 	$(call timed,cell sizing,$(PY) -m sherd size cell --out build/size)
 	$(call timed,bitcell extraction,signoff extract signoff/sherd.toml sherd_bitcell)
 	$(call timed,periphery sizing,$(PY) -m sherd size periphery --sizes build/size/sizes.toml --out build/size)
+	$(call timed,power sizing,$(PY) -m sherd size power --sizes build/size/sizes.toml --out build/size)
 	$(call timed,confirmation,$(PY) -m sherd confirm --model build/size/model.json --out build/confirm/confirm.md)
 	$(call timed,signoff,signoff run signoff/sherd.toml)
 

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from . import cell, confirm, corners, ekv, fit, loads, netlist, periphery, power, size, sizes, spice, sweep, switches
+from . import array, cell, confirm, corners, ekv, fit, loads, netlist, periphery, power, size, sizes, spice, sweep, switches
 
 
 def cores():
@@ -43,9 +43,29 @@ def predict_command(args):
     return 0
 
 
+def power_command(args):
+    work = os.path.join(args.out or str(size.OUT), "power")
+    table, choices, measured, droop_names = switches.size_power(args.fit, args.limits, args.search, args.sizes,
+                                                                args.netlists, work, args.jobs)
+    for choice in choices:
+        figures = ", ".join(f"{name} {switches._value(worst, unit)} at {corner}"
+                            for name, (worst, corner, _, unit) in choice.figures.items())
+        print(f"{choice.part}: {switches.size_text(choice.size)}, {figures}")
+    report = args.report or str(size.REPORT)
+    targets = (args.sizes, report, report)
+    if args.out:
+        built = os.path.join(args.out, "sizing.md")
+        targets = (os.path.join(args.out, "sizes.toml"), built if os.path.isfile(built) else report, built)
+    for path in switches.write(table, choices, measured, droop_names, *targets):
+        print(f"wrote {path}")
+    return 0
+
+
 def size_command(args):
     if args.block == "periphery":
         return periphery_command(args)
+    if args.block == "power":
+        return power_command(args)
     result = size.size_cell(args.fit, args.limits, args.search, args.jobs)
     chosen = result.chosen
     print(f"chose {chosen.candidate.text()}: {chosen.leakage * 1e3:.3f} pA, {chosen.area:.3f} um2, "
@@ -84,15 +104,16 @@ def main(argv=None):
     commands.choices["fit"].add_argument("--no-plots", action="store_true", help="skip the gm/ID plots")
 
     sizing = commands.add_parser("size", help="size a block from the EKV fit")
-    sizing.add_argument("block", choices=["cell", "periphery"], help="what to size")
+    sizing.add_argument("block", choices=["cell", "periphery", "power"], help="what to size")
     sizing.add_argument("--fit", default=str(fit.FIT / "ekv.json"), help="fit file")
     sizing.add_argument("--limits", default=str(corners.LIMITS), help="limits file with the corners and rows")
     sizing.add_argument("--search", default=str(sizes.SEARCH), help="search grid")
     sizing.add_argument("--sizes", default=str(sizes.SIZES), help="sizes file, read and written")
-    sizing.add_argument("--report", help="sizing report to write (default doc/sizing.md, or doc/periphery.md)")
+    sizing.add_argument("--report", help="sizing report to write (default doc/sizing.md, or doc/periphery.md; "
+                                         "power adds its section to the sizing report)")
     sizing.add_argument("--bitcell", default=str(loads.EXTRACTED), help="extracted bitcell netlist, for the periphery's loads")
     sizing.add_argument("--netlists", default=str(sizes.ROOT / "build" / "netlists"),
-                        help="folder of the periphery netlists, for the bitline load")
+                        help="folder of the cell netlists, for the bitline load and the array's load on the rail")
     sizing.add_argument("--model", default=str(size.OUT / "model.json"), help="model figures for sherd confirm")
     sizing.add_argument("--out", help="write sizes.toml and the report (and model.json for the cell) in this folder instead")
     sizing.add_argument("--jobs", type=int, default=cores(), help="corners scored at a time")
@@ -141,7 +162,8 @@ def main(argv=None):
             print(f"fit check passed at all {len(results)} fits" if not messages else
                   f"fit check passed at all {len(results)} fits but for the open row {fit.FAMILY_ROW}")
     except (sizes.SizesError, corners.CornerError, spice.SpiceError, sweep.SweepError, ekv.FitError,
-            fit.CheckError, size.SizingError, cell.CellError, periphery.PeripheryError, loads.LoadError, power.PowerError) as error:
+            fit.CheckError, size.SizingError, cell.CellError, periphery.PeripheryError, loads.LoadError, power.PowerError,
+            switches.SwitchError, array.ArrayError) as error:
         print(f"sherd: {error}", file=sys.stderr)
         return 1
     return 0

@@ -85,6 +85,8 @@ CELLS = {
         ("DELAY_P3", "CD", "CD1", "VDD", "VDD", "delay_p"),
         ("HEADER", "VDDA", "HG", "VDD", "VDD", "header"),
         ("CLAMP", "VDDA", "CG", "VRET", "VSS", "clamp"),
+        # MOS capacitor on VDDA, which carries the precharge's charge so that the header can stay small
+        ("DECAP", "VSS", "VDDA", "VSS", "VSS", "decap"),
     ]),
 }
 

@@ -15,7 +15,7 @@ MODELS = {
     "write_driver": {"invert_n": NMOS, "invert_p": PMOS, "enable": NMOS, "data": NMOS},
     "sense": {"sense_n": NMOS, "sense_p": PMOS, "gate_n": NMOS, "gate_p": PMOS},
     "row_driver": {"decode_n": NMOS, "decode_p": PMOS, "drive_n": NMOS, "drive_p": PMOS},
-    "power": {"header": PMOS, "clamp": NMOS, "drive_n": NMOS, "drive_p": PMOS, "gate_n": NMOS, "gate_p": PMOS,
+    "power": {"header": PMOS, "clamp": NMOS, "decap": NMOS, "drive_n": NMOS, "drive_p": PMOS, "gate_n": NMOS, "gate_p": PMOS,
               "delay_n": NMOS, "delay_p": PMOS},
 }
 

@@ -83,3 +83,33 @@ Each fault's figure is the model's at its worst corner, judged against the row's
 |---|---|---|---|---|---|---|
 | access_w_doubled | PD 0.15/0.13, AX 0.4/0.13, PU 0.15/0.13 | read_snm | 93.2 mV | fs_hot | at least 100 mV | undecided (within 15% of the limit) |
 | pullup_w_tripled | PD 0.15/0.13, AX 0.2/0.13, PU 0.45/0.13 | write_margin | 209.7 mV | sf_cold | at least 200 mV | undecided (within 15% of the limit) |
+
+## Power switches
+
+Written by `sherd size power` from the EKV fit, the search grid of `design/search.toml` and the loads below, measured in ngspice on the schematic array of `sherd.array` and on lone devices. Do not edit.
+
+Each part is the smallest of its grid that meets its bounds at every corner with the guard band of 15%. The decap is the smallest with which a header meets both the droop and the leakage bound. Sizes are fingers x finger width / length in um.
+
+| Corner | Peak load, uA | Read load, uA | C_rail, pF | Array at VRET, nA | At VDD 1.32 V, nA |
+|---|---|---|---|---|---|
+| tt | 927 | 6.3 | 0.140 | 0.469 |  |
+| ss_cold | 800 | 6.2 | 0.137 | 0.0025 |  |
+| ss_hot | 713 | 6.3 | 0.139 | 4.34 | 4.35 |
+| ff_cold |  |  |  | 0.183 |  |
+| ff_hot | 1056 | 7.0 | 0.142 | 316 | 316 |
+| sf_cold |  |  |  | 0.022 |  |
+| sf_hot |  |  |  | 45.3 | 45.3 |
+| fs_cold |  |  |  | 0.03 |  |
+| fs_hot |  |  |  | 82.5 | 82.5 |
+
+| Part | Chosen | Figure | Worst | Corner | Bound | Next smaller |
+|---|---|---|---|---|---|---|
+| header | 4 x 2/0.13 | header leakage, share of the array's current at VRET | 0.747 | sf_hot | 0.87 | 2 x 2/0.25: droop 55 mV at ff_hot |
+|  |  | droop | 38.1 mV | ff_hot | 43.5 mV |  |
+| decap | 20 x 2/2 | capacitance near VDD | 0.975 pF | ss_hot |  | 16 x 2/2: header leakage, share of the array's current at VRET 2.85 at ss_hot |
+| clamp | 8 x 1/0.13 | drop at the array's current | 0.11 mV | ff_hot | 8.7 mV | 6 x 1/0.13: settling to VRET + 5 mV at VDD 1.08 V 154 ns at ss_cold |
+|  |  | settling to VRET + 5 mV at VDD 1.08 V | 116 ns | ss_cold | 130 ns |  |
+| drive_p | 1 x 0.5/0.13 | header's gate up to 90 % of VDD | 0.195 ns | ss_hot | 0.435 ns | none in the grid |
+| drive_n | 1 x 0.5/0.13 | header's gate down to 10 % of VDD | 0.103 ns | ss_hot | 0.435 ns | none in the grid |
+
+The droop is judged at tt, ss_cold, ss_hot, ff_hot, the corners of the `active_droop` row. The header's leakage is that of a lone finger in ngspice, channel and junction, with VDD at 1.32 V; the EKV fit holds the channel only. The clamp settles from VDD to VRET + 5 mV with VDD and its gate at 1.08 V, onto the largest C_rail measured and the decap.
