@@ -15,6 +15,7 @@ from . import spice, wrdata
 
 ROWS = COLUMNS = 8
 CELLS = ("sherd_bitcell", "sherd_precharge", "sherd_write_driver", "sherd_sense", "sherd_row_driver")
+POWER = "sherd_power"
 CYCLE_NS = 10.0
 EDGE_NS = 0.05
 # The load cycles: each writes the inverse of what a word holds, or reads it. The first only precharges, so
@@ -40,10 +41,11 @@ def literal(row, bit):
     return f"at{bit}" if (row >> bit) & 1 else f"an{bit}"
 
 
-def array(netlists):
-    """The cell subcircuits and the 8x8 array with its periphery, on nets vdda, vdd and 0."""
+def array(netlists, power=False):
+    """The cell subcircuits and the 8x8 array with its periphery, on nets vdda, vdd and 0, and with `power` the
+    power cell between vdd, vret and vdda, driven by sleep."""
     lines = []
-    for name in CELLS:
+    for name in CELLS + ((POWER,) if power else ()):
         path = Path(netlists) / f"{name}.spice"
         if not path.is_file():
             raise ArrayError(f"{path}: no such netlist; run `make netlists`")
@@ -56,16 +58,49 @@ def array(netlists):
         lines.append(f"xp{column} bl{column} blb{column} pre_n vdda 0 sherd_precharge")
         lines.append(f"xw{column} bl{column} blb{column} din{column} write vdda 0 sherd_write_driver")
         lines.append(f"xs{column} bl{column} dout{column} sleep vdda vdd 0 sherd_sense")
+    if power:
+        lines.append(f"xpower sleep vdda vret vdd 0 {POWER}")
     return "\n".join(lines)
 
 
-def nodesets(level):
+def nodesets(level, card=".nodeset"):
+    """The checkerboard as nodesets, or with card=".ic" as initial conditions, which a transient without uic holds
+    in its operating point."""
     lines = []
     for row in range(ROWS):
         for column in range(COLUMNS):
             high = stored(row, column)
-            lines.append(f".nodeset v(xc{row}_{column}.q)={level * high:g} v(xc{row}_{column}.qb)={level * (1 - high):g}")
+            lines.append(f"{card} v(xc{row}_{column}.q)={level * high:g} v(xc{row}_{column}.qb)={level * (1 - high):g}")
     return "\n".join(lines)
+
+
+# A cell holds its data when its nodes lie apart by at least this share of the rail, in the stored sense.
+HELD_SHARE = 0.8
+
+
+def split_vectors():
+    """Control lines that make split_R_C, the node difference of each cell in the sense of its stored data."""
+    lines = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            one, other = ("q", "qb") if stored(row, column) else ("qb", "q")
+            lines.append(f"let split_{row}_{column} = v(xc{row}_{column}.{one}) - v(xc{row}_{column}.{other})")
+    return "\n".join(lines)
+
+
+def split_names():
+    return tuple(f"split_{row}_{column}" for row in range(ROWS) for column in range(COLUMNS))
+
+
+def check_held(splits, rail, where):
+    """Fails unless every cell's nodes lie apart by HELD_SHARE of `rail` in the sense of its data."""
+    splits = np.asarray(splits, dtype=float)
+    worst = float(splits.min())
+    if worst < HELD_SHARE * rail:
+        lost = int((splits < HELD_SHARE * rail).sum())
+        raise ArrayError(f"{where}: {lost} of {splits.size} cells do not hold their data at a rail of {rail:g} V "
+                         f"(smallest split {worst * 1e3:.0f} mV); the solution is not the stable state")
+    return worst
 
 
 def retention_controls(vdd):
@@ -133,7 +168,8 @@ set wr_vecnames
 dc vrail 0.8 {corner.vret - 0.1:g} -0.002
 let held = -i(vrail)
 let supply = -i(vsupply)
-wrdata rail.txt held supply
+{split_vectors()}
+wrdata rail.txt held supply {' '.join(split_names())}
 {spice.SHOWMOD}.endc
 .end
 """
@@ -193,9 +229,21 @@ def _run(folder, name, text, output, columns):
 
 def retention(corner, netlists, work, vdd):
     """(current drawn from VDDA at VRET, current drawn from VDD there), in A, with VDD at `vdd`."""
-    table = _run(work, "retention.sp", retention_deck(corner, netlists, vdd), "rail.txt", ("rail", "held", "supply"))
-    rail, held, supply = table[::-1, 0], table[::-1, 1], table[::-1, 2]
-    return float(np.interp(corner.vret, rail, held)), float(np.interp(corner.vret, rail, supply))
+    table = _run(work, "retention.sp", retention_deck(corner, netlists, vdd), "rail.txt",
+                 ("rail", "held", "supply") + split_names())
+    return retention_figures(table, corner.vret, f"{work}: retention at {corner.name}")
+
+
+def retention_figures(table, vret, where):
+    """(held current, VDD's current) at `vret` from a swept rail's rows of rail, held, supply and the cells' splits,
+    once every cell is seen to hold its data at the swept point nearest `vret`."""
+    table = table[np.argsort(table[:, 0])]
+    rail = table[:, 0]
+    if not rail[0] <= vret <= rail[-1]:
+        raise ArrayError(f"{where}: the swept rail from {rail[0]:g} V to {rail[-1]:g} V misses VRET")
+    at = int(np.argmin(abs(rail - vret)))
+    check_held(table[at, 3:], rail[at], where)
+    return float(np.interp(vret, rail, table[:, 1])), float(np.interp(vret, rail, table[:, 2]))
 
 
 def load_cycles(corner, netlists, work, vdd, step=1e-11):

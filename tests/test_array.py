@@ -15,11 +15,26 @@ def test_rail_capacitance_of_the_stand_ins(tmp_path):
     assert array.rail_capacitance(TT, STUB, tmp_path, TT.vdd) == pytest.approx(176e-15, rel=0.01)
 
 
-# 64 x 1 GOhm at 0.5 V draw 32 nA; nothing sits on VDD.
-def test_retention_of_the_stand_ins(tmp_path):
-    held, supply = array.retention(TT, STUB, tmp_path, TT.vdd)
-    assert held == pytest.approx(32e-9, rel=1e-3)
-    assert abs(supply) < 1e-12
+# The stand-in cells hold Q at their supply and QB at 0, whatever the checkerboard says: half of them disagree.
+def test_retention_refuses_cells_against_their_data(tmp_path):
+    with pytest.raises(array.ArrayError, match="32 of 64 cells"):
+        array.retention(TT, STUB, tmp_path, TT.vdd)
+
+
+# 64 x 1 GOhm at 0.5 V draw 32 nA; the rows come in the sweep's falling order.
+def test_retention_figures_by_hand():
+    rail = np.linspace(0.8, 0.4, 201)
+    table = np.column_stack([rail, rail / (1e9 / 64), np.full_like(rail, 1e-10), np.full((201, 64), 0.45)])
+    held, supply = array.retention_figures(table, 0.5, "case")
+    assert held == pytest.approx(32e-9, rel=1e-9)
+    assert supply == pytest.approx(1e-10)
+
+
+def test_retention_figures_refuse_a_sweep_short_of_vret():
+    rail = np.linspace(0.8, 0.6, 101)
+    table = np.column_stack([rail, rail, rail, np.full((101, 64), 0.45)])
+    with pytest.raises(array.ArrayError, match="misses VRET"):
+        array.retention_figures(table, 0.5, "case")
 
 
 def test_load_cycles_of_the_stand_ins(tmp_path):
@@ -103,3 +118,19 @@ def test_header_leakage_against_the_fit(tmp_path):
     # at sf_hot the channel carries nearly all of it (8.46 nA against 8.41 nA when first run)
     assert channel <= unit.leak[0.13] * 1.05
     assert unit.leak[0.13] == pytest.approx(channel, rel=0.2)
+
+
+def test_check_held_by_the_share():
+    assert array.check_held([0.45, 0.41], 0.5, "case") == pytest.approx(0.41)
+    with pytest.raises(array.ArrayError, match="1 of 2 cells"):
+        array.check_held([0.45, 0.39], 0.5, "case")
+    # a cell flipped against its data
+    with pytest.raises(array.ArrayError):
+        array.check_held([0.45, -0.45], 0.5, "case")
+
+
+def test_split_follows_the_data():
+    lines = array.split_vectors().splitlines()
+    assert lines[0] == "let split_0_0 = v(xc0_0.qb) - v(xc0_0.q)"
+    assert lines[1] == "let split_0_1 = v(xc0_1.q) - v(xc0_1.qb)"
+    assert len(lines) == len(array.split_names()) == 64

@@ -35,3 +35,29 @@ def test_rival_level_needs_one_crossing(held):
 def test_rival_level_on_a_swept_point():
     held = 1e-9 * (np.arange(len(RAIL)) - 150.0)
     assert study.rival_level(RAIL, held, "case") == pytest.approx(RAIL[150], abs=1e-12)
+
+
+# A clamp of 1 mS above a net draw of 2 nA: the rail sits 2 uV below VRET, and VRET sources the 2 nA.
+def test_rail_level_by_hand():
+    rail = np.linspace(0.48, 0.8, 321)
+    held = 1e-3 * (rail - 0.5) + 2e-9
+    level, sourced = study.rail_level(rail, held, 0.5, "case")
+    assert sourced == pytest.approx(2e-9, rel=1e-6)
+    assert level == pytest.approx(0.5 - 2e-6, abs=1e-9)
+
+
+# A header that leaks more than the array draws makes VRET sink, and the rail sits above VRET.
+def test_rail_level_when_vret_sinks():
+    rail = np.linspace(0.48, 0.8, 321)
+    level, sourced = study.rail_level(rail, 1e-3 * (rail - 0.5) - 5e-9, 0.5, "case")
+    assert sourced == pytest.approx(-5e-9, rel=1e-6)
+    assert level > 0.5
+
+
+@pytest.mark.parametrize("rail, held", [
+    (np.linspace(0.51, 0.8, 30), np.linspace(0.51, 0.8, 30)),
+    (np.linspace(0.48, 0.8, 33), -np.linspace(0.48, 0.8, 33)),
+])
+def test_rail_level_refuses(rail, held):
+    with pytest.raises(spice.SpiceError):
+        study.rail_level(rail, held, 0.5, "case")

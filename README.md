@@ -6,11 +6,12 @@ SHERD sizes SRAM for duty-cycled sensor nodes in IHP SG13G2. The memory spends m
 |---|---|
 | `sherd_bitcell` | sized by `sherd size cell`, schematic, thin-cell layout and benches (data-retention voltage included) built, signed off on the netlist extracted with R and C |
 | `sherd_precharge`, `sherd_write_driver`, `sherd_sense`, `sherd_row_driver` | sized by `sherd size periphery`, schematic, layout on the bitcell's pitch and function benches, signed off on the netlist extracted with R and C |
-| `sherd_power` and `sherd_sram8x8` | not built yet (see `signoff/pending`) |
-| EKV device fit | sweeps at every corner, fit, gm/ID check and output-family check built, run in `make test`; the short-channel current misses its 10 % bar at 22 of 414 cold-corner fits (see `signoff/pending`) |
+| `sherd_power` | header, clamp, decap and break-before-make driver, sized by `sherd size power`, schematic, layout and the `power` bench |
+| `sherd_sram8x8` | not built yet (see `signoff/pending`) |
+| EKV device fit | sweeps at every corner, fit, gm/ID check and output-family check built, run in `make test`; the short-channel current misses its 10 % bar at 26 of 531 cold-corner fits (see `signoff/pending`) |
 | cell sizing | EKV cell model, grid search and bench confirmation built, run in `make test` |
 | periphery sizing | EKV currents on the loads of the extracted bitcell, run in `make test` |
-| power sizing | not built yet (see `signoff/pending`) |
+| power sizing | EKV currents on the loads of the schematic array measured in ngspice, run in `make test`; the header study is `doc/power_study.md` |
 
 The datasheet is `doc/datasheet.md`, the cell sizing is explained in `doc/sizing.md` and confirmed in `doc/confirm.md`, the periphery sizing is in `doc/periphery.md`, the macro is described in `doc/sram8x8.md`, and the review record is `doc/design_review.rst`.
 
@@ -28,7 +29,7 @@ Beside those it needs Python 3.11 or newer, GNU make and the IHP SG13G2 kit unde
 
 ## Commands
 
-    make         # fit and check the device model, size the cell and the periphery, build every view, confirm the sizes and sign off
+    make         # fit and check the device model, size the cell, the periphery and the power switches, build every view, confirm the sizes and sign off
     make test    # every layout and netlist built from source, our own rule checks, unit tests, the device fit and its check, the sizing and its confirmation, then `signoff run signoff/sherd.toml`
 
 Both create the virtual environment on a fresh machine. `make views` builds only the netlists and layouts from `design/sizes.toml`, which is what a planted size fault uses. `make rules` runs our own LU.b and wide-metal spacing measurement (`rules/check.py`) on the layout of every cell that `make layouts` draws. `make` also copies the fresh netlists, sizes, sizing reports and confirmation into `netlists/`, `design/` and `doc/`, where they are committed. `make test` leaves those alone and writes its own under build/, and the sign-off's rebuilt check compares the two.
@@ -54,7 +55,13 @@ The periphery is sized after the bitcell's views exist, because its loads are me
 |---|---|
 | `sherd size periphery` | the periphery part of `design/sizes.toml` (precharge, write driver, word-line driver and sense threshold) and `doc/periphery.md` |
 
-The wake of the gated rail is predicted from the fit before the macro exists. The header and the clamp are not sized yet, so the header is given on the command line and must be a fitted geometry.
+The power switches are sized last, on the load that the schematic array with its periphery draws from the rail. `make size-power` runs the step below and writes its section at the end of `doc/sizing.md`.
+
+| Command | Writes |
+|---|---|
+| `sherd size power` | the power part of `design/sizes.toml` (header, decap, clamp and the header's gate driver) and the section "Power switches" of `doc/sizing.md` |
+
+The wake of the gated rail is predicted from the fit before the macro exists. The header is given on the command line and must be a fitted geometry; the rail's capacitance is the array's and the decap's, from the sizing report.
 
 | Command | Prints |
 |---|---|
@@ -64,7 +71,7 @@ The wake of the gated rail is predicted from the fit before the macro exists. Th
 
 | Folder | Contents |
 |---|---|
-| `sherd/` | the Python package (`python -m sherd netlist`, `sweep`, `fit`, `size cell`, `size periphery`, `confirm`) |
+| `sherd/` | the Python package (`python -m sherd netlist`, `sweep`, `fit`, `size cell`, `size periphery`, `size power`, `confirm`, `predict wake`) |
 | `design/` | `sizes.toml` and the cell search grid `search.toml` |
 | `netlists/` | generated cell netlists |
 | `layout/` | klayout.db scripts, one per cell, and the shared drawing module |
@@ -72,4 +79,4 @@ The wake of the gated rail is predicted from the fit before the macro exists. Th
 | `benches/` | ngspice decks and their post-processing |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | unit tests, the inputs we wrote (`cases/`) and planted faults (`faults/`) |
-| `doc/` | datasheet, sizing report, confirmation, the plot script of the cell's curves, and the design review |
+| `doc/` | datasheet, sizing reports, confirmation, the header study and its script, the plot scripts of the cell's curves, and the design review |
