@@ -3,12 +3,13 @@
 PYTHON_BASE ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := sherd_bitcell sherd_precharge sherd_write_driver sherd_sense sherd_row_driver
+CELLS := sherd_bitcell sherd_precharge sherd_write_driver sherd_sense sherd_row_driver sherd_power
 LAYOUT_sherd_bitcell := layout/bitcell.py
 LAYOUT_sherd_precharge := layout/precharge.py
 LAYOUT_sherd_write_driver := layout/write_driver.py
 LAYOUT_sherd_sense := layout/sense.py
 LAYOUT_sherd_row_driver := layout/row_driver.py
+LAYOUT_sherd_power := layout/power.py
 
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SWEEP_SOURCES := design/sizes.toml design/search.toml signoff/sherd.limits.toml sherd/sweep.py sherd/spice.py sherd/corners.py sherd/sizes.py sherd/periphery.py

@@ -331,3 +331,91 @@ def test_write_driver_refuses_unequal_fingers(tmp_path):
     table["write_driver"]["data"]["fingers"] = 1
     with pytest.raises(SystemExit, match="write_driver.data"):
         draw_driver(tmp_path, table)
+
+
+# Power cell: header (w, l, fingers), clamp (w, l, fingers), drive_n and drive_p fingers, gate_n and gate_p
+# widths, and delay_n and delay_p widths at their length. Nominal, the halved header of the planted fault,
+# both ends of every range, the large header folded into three rows, and mixes of narrow and wide devices.
+POWER = layout_module("power")
+
+
+def power_table(header, clamp=(1.0, 0.13, 2), drive=(2, 4), gate=(0.3, 0.3), delay=(0.15, 0.15, 0.13)):
+    entry = lambda w, l, fingers=1: {"w": w, "l": l, "fingers": fingers}
+    return {"power": {"header": entry(*header), "clamp": entry(*clamp), "drive_n": entry(0.5, 0.13, drive[0]),
+                      "drive_p": entry(0.5, 0.13, drive[1]), "gate_n": entry(gate[0], 0.13),
+                      "gate_p": entry(gate[1], 0.13), "delay_n": entry(delay[0], delay[2]),
+                      "delay_p": entry(delay[1], delay[2])}}
+
+
+POWER_SIZES = [
+    sizes.load(sizes.SIZES),
+    power_table((1.0, 0.13, 10)),
+    power_table((1.0, 0.13, 2), (1.0, 0.13, 1), (1, 1), (0.15, 0.15), (0.15, 0.15, 0.13)),
+    power_table((2.0, 0.5, 64), (1.0, 0.13, 8), (8, 8), (0.5, 0.5), (0.5, 0.5, 1.0)),
+    power_table((2.0, 0.35, 48)),
+    power_table((1.0, 0.5, 64), (1.0, 0.13, 5), (1, 8), (0.5, 0.15), (0.15, 0.5, 0.5)),
+    power_table((2.0, 0.18, 14), (1.0, 0.13, 3), (7, 2), (0.2, 0.45), (0.3, 0.15, 0.13)),
+]
+
+
+def draw_power(tmp_path, table):
+    canvas, cell = POWER.build(*(sizes.device(table, "power", name) for name in POWER.DEVICES))
+    path = tmp_path / "power.gds"
+    canvas.write(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    return path, layout, cell
+
+
+@pytest.mark.parametrize("table", POWER_SIZES)
+def test_power_stays_inside_its_boundary_on_grid(tmp_path, table):
+    _, layout, cell = draw_power(tmp_path, table)
+    top = layout.top_cell()
+    box = top.bbox()
+    assert (box.left, box.bottom, box.right, box.top) == (0, 0, cell.width, cell.height)
+    assert db.Region(top.begin_shapes_rec(layout.layer(189, 4))).bbox() == box
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            points = [shape.text_pos] if shape.is_text() else list(shape.polygon.each_point_hull())
+            assert all(point.x % 5 == 0 and point.y % 5 == 0 for point in points), shape
+
+
+@pytest.mark.parametrize("table", POWER_SIZES)
+def test_power_gates_match_netlist(tmp_path, table):
+    path, _, _ = draw_power(tmp_path, table)
+    assert gate_widths(path) == netlist_fingers(netlist.subckt("sherd_power", table))
+
+
+@pytest.mark.parametrize("table", POWER_SIZES[3:6])
+def test_power_folds_a_large_header_into_a_square(tmp_path, table):
+    _, _, cell = draw_power(tmp_path, table)
+    assert cell.rows > 1
+    assert max(cell.width, cell.height) / min(cell.width, cell.height) < 1.5
+
+
+def test_power_ports_reach_an_edge(tmp_path):
+    _, layout, cell = draw_power(tmp_path, POWER_SIZES[0])
+    top, found = layout.top_cell(), {}
+    for metal, (number, purpose) in POWER.draw.TEXT.items():
+        shapes = db.Region(top.begin_shapes_rec(layout.layer(*POWER.draw.LAYERS[metal]))).merged()
+        for text in top.shapes(layout.layer(number, purpose)).each():
+            point = text.text_pos
+            piece = shapes.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).bbox()
+            found[text.text_string] = 0 in (piece.left, piece.bottom, piece.right - cell.width, piece.top - cell.height)
+    assert found == dict.fromkeys("SLEEP VDDA VRET VDD VSS".split(), True)
+
+
+@pytest.mark.parametrize("change, named", [
+    ({"header": {"w": 2.0, "l": 0.13, "fingers": 11}}, "power.header: 11 fingers; the layout draws an even count"),
+    ({"header": {"w": 2.0, "l": 0.13, "fingers": 66}}, "power.header"),
+    ({"header": {"w": 0.5, "l": 0.13, "fingers": 10}}, "power.header: w = 0.5 um is outside"),
+    ({"clamp": {"w": 1.0, "l": 0.13, "fingers": 9}}, "power.clamp"),
+    ({"drive_p": {"w": 0.5, "l": 0.13, "fingers": 9}}, "power.drive_p"),
+    ({"delay_n": {"w": 0.15, "l": 0.2}}, "power.delay_p: l must equal delay_n's"),
+    ({"gate_n": {"w": 0.155, "l": 0.13}}, "power.gate_n"),
+])
+def test_power_refuses_what_it_cannot_draw(change, named):
+    table = sizes.load(sizes.SIZES)
+    table["power"].update(change)
+    with pytest.raises(SystemExit, match=named):
+        POWER.build(*(sizes.device(table, "power", name) for name in POWER.DEVICES))
