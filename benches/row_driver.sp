@@ -11,7 +11,7 @@ va0 a0 0 pwl 0 {vdd} 10n {vdd} 10.1n 0 20n 0 20.1n {vdd}
 va1 a1 0 dc {vdd}
 va2 a2 0 dc {vdd}
 
-* WLE_N as sherd_power makes it, NAND(WLE, not SLEEP) on VDD with SLEEP low: a stand-in of kit devices
+* WLE_N as the input gating makes it, NAND(WLE, not SLEEP) on VDD with SLEEP low: a stand-in of kit devices
 vawake awake 0 dc {vdd}
 xnand_n0 wle_n wle nand 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
 xnand_n1 nand awake 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1

@@ -395,3 +395,48 @@ The bitcell was redrawn as a thin cell, the ``drv`` bench was added and ``rules/
      - low
      - The target names the GDS of every cell that ``make layouts`` draws, and a missing one fails.
      - ``make rules`` with the bitcell's GDS moved away, run by hand (exit 2, "does not exist")
+
+Review of the power switches and the decap
+------------------------------------------
+
+The plan's power control held a header, a clamp and their driver. ``sherd size power`` found on the load of the schematic array (peaks of 0.71 mA to 1.06 mA in the first nanosecond of the precharge after a write, on 0.14 pF of rail) that a header meeting the droop alone needs about 34 um at L = 0.13 um, and that such a header leaks more than the array at ss_hot, where a 2/0.13 finger leaks 0.61 nA, mostly through its junction, against the array's 4.35 nA. The change adds a MOS decap to ``sherd_power``: sg13_lv_nmos fingers of 2/2 um with the gate on VDDA, sized with the header. One reviewer who had no part in the work was given the plan, the specification, the earlier review cases and a description of the change with its figures (2026-12-24), and worked the cases below with schematic decks of its own on the kit's models. It modelled the load as exponential bursts from the described peaks and charges, because it had no array netlist. It found the decap's capacitance near 0.5 V still 0.87 to 0.90 of that near 1.2 V, VRET sourcing current at every hot corner with two header fingers, the clamp's drop at ff_hot 0.10 mV to 0.29 mV, the halved header waking in 3.5 ns to 5.9 ns, and no path from VRET into VDD at power-up beyond 5.8 nA of leakage at ff_hot. It did not check the break-before-make driver, mismatch on the clamp, a PMOS decap's well leakage, layout or extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P10-1
+     - With 1 pF of decap the droop is set by the burst's charge over the rail's capacitance: 50 fC on 1.14 pF is 43.9 mV before any drop across the header, above the 43.5 mV of the guard band. The reviewer's bursts gave 45.2 mV at tt and 49.0 mV at ss_hot, and 52.3 mV at 1.32 V at ss_hot and ff_hot.
+     - high
+     - The sizing measures the load at all four corners of the ``active_droop`` row and picks the smallest decap with which a header meets both the droop and the leakage bound: 20 fingers (0.975 pF near VDD) with a header of 4 x 2/0.13. Through the kit's header the measured load dips the rail 37.1 mV to 39.2 mV at those corners. The droop at 1.32 V is left to the crossing study.
+     - The droop table of ``doc/power_study.md`` (ngspice against EKV). ``study:crossings`` in ``signoff/pending``.
+   * - P10-2
+     - The decap's gate leakage at 0.5 V matches the array's at tt (0.41 nA against 0.36 nA for 64 cells) and is 42 times it at ss_cold, so the retention current is no longer the cells' sum.
+     - medium
+     - Kept, with its figure. The retention current has no limit in the specification (``retention_current`` is a stretch row), and at the hot corners, where the current is large, the decap adds 1 % or less. A thick-oxide decap needs about 230 um2 and loses most of its capacitance near 0.5 V; an lv PMOS decap leaks 2.3 times less but brings a well on VDDA. The decap is part of the rail's current in the study's retention table.
+     - The retention table of ``doc/power_study.md``. The macro bench's ``retention_na`` check against a DC operating point must take in the decap.
+   * - P10-3
+     - Each entry into retention sends the rail's charge, 0.78 pC to 0.92 pC with the decap against 0.1 pC before, from VDDA into VRET. A VRET regulator that can only source, with 20 pF on it, rises 40 mV and the rail ends near 540 mV.
+     - medium
+     - The datasheet states what VRET must take: the rail's charge at each entry, so at least 40 pF of decoupling on VRET for a rise of at most 20 mV, or a regulator that sinks. The benches keep an ideal VRET.
+     - The power section of ``doc/datasheet.md``; not simulated with a source-only VRET.
+   * - P10-4
+     - At ss_cold and 1.08 V the clamp works in weak inversion, where its current does not scale with width: 4 um as one finger settles in 115 ns, as two fingers of 2 um in 168 ns.
+     - low
+     - The sizing takes each clamp finger's current from the fit of that finger width (1/0.13 um) and counts fingers as drawn.
+     - The ``power_settle`` row (at most 150 ns at ss_cold and 1.08 V, after extraction) and the settling table of ``doc/power_study.md`` (120.6 ns on the schematic array).
+   * - P10-5
+     - The change's wake figure of about 10 ns at ss_cold was wrong: the rail reaches VDD - 50 mV in 2.0 ns to 2.7 ns over the macro corners.
+     - low
+     - The figure was dropped; the study gives 1.5 ns to 2.7 ns without reads, and the wake prediction stays open until the macro bench exists.
+     - ``sizing:wake_prediction`` in ``signoff/pending``.
+   * - P10-6
+     - The fit holds only current, so nothing gave the decap's capacitance; the decap's length was open, and with the kit's non-quasi-static model a 10 um long decap keeps only 0.47 of 1.27 pF at 1 GHz.
+     - low
+     - ``sherd size power`` measures a decap finger in ngspice at each corner, charge over a ramp up and down from VRET to VDD (the mean leaves the gate's leakage out), and its length is fixed at 2 um. The macro's extracted rail will include the decap, which the wake prediction must not count twice.
+     - ``tests/test_array.py`` (the decap's capacitance near VDD against the device's own cgg, within 10 %)

@@ -47,6 +47,53 @@ def run(folder, text, output=None, names=None):
     return stdout
 
 
+# The rail in retention: the array and the power cell each on a held rail, summed at VRET
+
+def cell_deck(corner, netlists, vdd):
+    """The power cell alone in retention on a rail swept from 0.8 V to below VRET."""
+    return f"""{head('sherd power cell in retention', corner)}vsupply vdd 0 dc {vdd:g}
+vret vret 0 dc {corner.vret:g}
+vsleep sleep 0 dc {vdd:g}
+vrail vdda 0 dc 0.8
+{(Path(netlists) / f"{array.POWER}.spice").read_text()}
+xpower sleep vdda vret vdd 0 {array.POWER}
+{spice.MARK}
+.control
+set wr_singlescale
+set wr_vecnames
+dc vrail 0.8 {corner.vret - 0.02:g} -0.001
+let held = -i(vrail)
+let drawn = -i(vsupply)
+wrdata held.txt held drawn
+{spice.SHOWMOD}.endc
+.end
+"""
+
+
+def rail_level(rail, held, vret, where):
+    """(rail, current from VRET) where the clamp alone holds the rail: `held` is the rail's net draw at each
+    `rail`, which the clamp feeds; at VRET it carries nothing, and the rail sits below VRET by the draw there
+    over the clamp's conductance."""
+    if not rail[0] < vret < rail[-1]:
+        raise spice.SpiceError(f"{where}: the swept rail does not cross VRET")
+    net = float(np.interp(vret, rail, held))
+    slope = float(np.interp(vret, rail, np.gradient(held, rail)))
+    if slope <= 0:
+        raise spice.SpiceError(f"{where}: the clamp takes no more current as the rail rises above VRET")
+    return vret - net / slope, net
+
+
+def retention(corner, netlists, work, vdd):
+    """(rail, current from VRET, current from VDD) in retention: the array's current at VRET from the sizing's own
+    measurement, where every cell is checked to hold its data, and the power cell's on the same rail."""
+    folder = Path(work) / f"retention_{corner.name}_{vdd:g}"
+    array_held, array_drawn = array.retention(corner, netlists, folder / "array", vdd)
+    table = run(folder / "cell", cell_deck(corner, netlists, vdd), "held.txt", ("rail", "held", "drawn"))
+    rail, held, drawn = table[::-1, 0], table[::-1, 1], table[::-1, 2]
+    level, net = rail_level(rail, held + array_held, corner.vret, folder)
+    return level, net, array_drawn + float(np.interp(corner.vret, rail, drawn))
+
+
 # The rival
 
 def rival_deck(corner, netlists, vdd):
@@ -146,15 +193,11 @@ vsleep sleep 0 pwl 0 0 {SLEEP_AT_NS:g}n 0 {SLEEP_AT_NS + 0.1:g}n {vdd:g} {WAKE_A
 tran 0.1n {STOP_NS:g}n 0 0.5n
 meas tran settled when v(vdda)={corner.vret + power.SETTLE_LEFT:g} fall=1
 meas tran held avg v(vdda) from={last[0]:g}n to={last[1]:g}n
-meas tran sourced avg -i(vret) from={last[0]:g}n to={last[1]:g}n
-meas tran drawn avg -i(vsupply) from={last[0]:g}n to={last[1]:g}n
 meas tran woken when v(vdda)={vdd - power.WAKE_LEFT:g} rise=1 td={WAKE_AT_NS:g}n
 let settle_ns = 1e9 * settled - {SLEEP_AT_NS + 0.05:g}
 let held_mv = 1e3 * held
-let sourced_na = 1e9 * sourced
-let drawn_na = 1e9 * drawn
 let wake_ns = 1e9 * woken - {WAKE_AT_NS + 0.05:g}
-print settle_ns held_mv sourced_na drawn_na wake_ns
+print settle_ns held_mv wake_ns
 {array.split_vectors()}
 {chr(10).join(f"meas tran {name}_end find {name} at={last[1]:g}n" for name in array.split_names())}
 {spice.SHOWMOD}.endc
@@ -162,7 +205,7 @@ print settle_ns held_mv sourced_na drawn_na wake_ns
 """
 
 
-FIGURES = ("settle_ns", "held_mv", "sourced_na", "drawn_na", "wake_ns")
+FIGURES = ("settle_ns", "held_mv", "wake_ns")
 
 
 def entry_and_wake(corner, netlists, work, vdd):
@@ -224,10 +267,12 @@ def main():
     by_name = {corner.name: corner for corner in chosen}
     table = sizes.load()
     fits = size.load_fits(args.fit, chosen)
-    jobs = [(("sleep", corner.name, vdd), lambda c=corner, v=vdd: entry_and_wake(c, args.netlists, args.work, v))
+    jobs = [(("retention", corner.name, vdd), lambda c=corner, v=vdd: retention(c, args.netlists, args.work, v))
             for corner in chosen for vdd in SUPPLIES]
-    jobs += [(("sleep", "ss_cold", SETTLE_SUPPLIES[0]),
-              lambda: entry_and_wake(by_name["ss_cold"], args.netlists, args.work, SETTLE_SUPPLIES[0]))]
+    jobs += [(("sleep", corner.name, 1.2), lambda c=corner: entry_and_wake(c, args.netlists, args.work, 1.2))
+             for corner in chosen]
+    jobs += [(("sleep", "ss_cold", vdd), lambda v=vdd: entry_and_wake(by_name["ss_cold"], args.netlists, args.work, v))
+             for vdd in SETTLE_SUPPLIES if vdd != 1.2]
     jobs += [(("rival", corner.name), lambda c=corner: rival(c, args.netlists, args.work, c.vdd)) for corner in chosen]
     jobs += [(("powerup", name, case), lambda c=by_name[name], k=case: power_up(c, args.netlists, args.work, k))
              for name in ("tt", "ss_cold", "ff_hot") for case in SLEEP_CASES]
@@ -240,20 +285,21 @@ def main():
           "From VRET at 1.32 V, nA | Diode-stack rail, mV |")
     print("|---|---|---|---|---|---|---|")
     for corner in chosen:
-        low, high = results[("sleep", corner.name, 1.2)], results[("sleep", corner.name, 1.32)]
+        low, high = results[("retention", corner.name, 1.2)], results[("retention", corner.name, 1.32)]
         level, _ = results[("rival", corner.name)]
-        print(f"| {corner.name} | {low['held_mv']:.1f} | {low['sourced_na']:.3g} | {low['drawn_na']:.3g} | "
-              f"{high['held_mv']:.1f} | {high['sourced_na']:.3g} | {level * 1e3:.0f} |")
+        print(f"| {corner.name} | {low[0] * 1e3:.1f} | {low[1] * 1e9:.3g} | {low[2] * 1e9:.3g} | "
+              f"{high[0] * 1e3:.1f} | {high[1] * 1e9:.3g} | {level * 1e3:.0f} |")
     print("\n| Corner | SLEEP | Largest current into VDD, nA | Largest current from VRET, nA | Highest rail, mV |")
     print("|---|---|---|---|---|")
     for name in ("tt", "ss_cold", "ff_hot"):
         for case in SLEEP_CASES:
             back, most, rail = results[("powerup", name, case)]
             print(f"| {name} | {case} | {back * 1e9:.3g} | {most * 1e9:.3g} | {rail * 1e3:.1f} |")
-    print("\n| Corner | VDD, V | Settling to VRET + 5 mV, ns | Wake to VDD - 50 mV, ns |")
-    print("|---|---|---|---|")
+    print("\n| Corner | VDD, V | Settling to VRET + 5 mV, ns | Rail at the end of a 400 ns dwell, mV | "
+          "Wake to VDD - 50 mV, ns |")
+    print("|---|---|---|---|---|")
     for key, value in [(key, value) for key, value in results.items() if key[0] == "sleep"]:
-        print(f"| {key[1]} | {key[2]:g} | {value['settle_ns']:.1f} | {value['wake_ns']:.2f} |")
+        print(f"| {key[1]} | {key[2]:g} | {value['settle_ns']:.1f} | {value['held_mv']:.1f} | {value['wake_ns']:.2f} |")
     print("\n| Corner | Droop in ngspice, mV | EKV droop, mV |")
     print("|---|---|---|")
     for key, (simulated, model) in [(key, value) for key, value in results.items() if key[0] == "droop"]:

@@ -35,11 +35,20 @@ def periphery_command(args):
 def predict_command(args):
     chosen = corners.pick(corners.load(args.limits), args.corner)
     fits = power.load_fits(args.fit, chosen)
-    width, length, fingers = args.header
+    if args.header:
+        width, length, fingers = args.header
+    else:
+        header = sizes.device(sizes.load(args.sizes), "power", "header")
+        width, length, fingers = header.w, header.l, header.fingers
+    loads = {} if args.rail_f is not None and args.load_a is not None else switches.read_wake_loads(args.loads)
     for corner in chosen:
-        wake = power.predict_wake(fits, corner, (width, length, fingers), args.rail_f, args.load_a, args.vdd)
-        print(f"{corner.name}: wake {wake:.2f} ns (header {fingers:g} x {width:g}/{length:g}, rail {args.rail_f:.3g} F, "
-              f"load {args.load_a:.3g} A)")
+        if corner.name not in loads and (args.rail_f is None or args.load_a is None):
+            raise switches.SwitchError(f"{args.loads} holds no wake loads at {corner.name}; give --rail-f and --load-a")
+        rail = args.rail_f if args.rail_f is not None else loads[corner.name][0]
+        load = args.load_a if args.load_a is not None else loads[corner.name][1]
+        wake = power.predict_wake(fits, corner, (width, length, fingers), rail, load, args.vdd)
+        print(f"{corner.name}: wake {wake:.2f} ns (header {fingers:g} x {width:g}/{length:g}, rail {rail:.3g} F, "
+              f"load {load:.3g} A)")
     return 0
 
 
@@ -56,7 +65,8 @@ def power_command(args):
     if args.out:
         built = os.path.join(args.out, "sizing.md")
         targets = (os.path.join(args.out, "sizes.toml"), built if os.path.isfile(built) else report, built)
-    for path in switches.write(table, choices, measured, droop_names, *targets):
+    for path in switches.write(table, choices, measured, droop_names, *targets,
+                               loads_out=os.path.join(args.out or str(size.OUT), "power.json")):
         print(f"wrote {path}")
     return 0
 
@@ -126,10 +136,12 @@ def main(argv=None):
     predicting.add_argument("--fit", default=str(fit.FIT / "ekv.json"), help="fit file")
     predicting.add_argument("--limits", default=str(corners.LIMITS), help="limits file with the corners")
     predicting.add_argument("--corner", action="append", help="only this corner (repeatable)")
-    predicting.add_argument("--header", nargs=3, type=float, required=True, metavar=("W", "L", "FINGERS"),
-                            help="PMOS header: finger width and length in um, and finger count")
-    predicting.add_argument("--rail-f", type=float, required=True, help="rail capacitance in F")
-    predicting.add_argument("--load-a", type=float, default=0.0, help="read cycles' average current at VDD in A")
+    predicting.add_argument("--header", nargs=3, type=float, metavar=("W", "L", "FINGERS"),
+                            help="PMOS header: finger width and length in um, and finger count (default: the sizes file's)")
+    predicting.add_argument("--sizes", default=str(sizes.SIZES), help="sizes file, for the header")
+    predicting.add_argument("--rail-f", type=float, help="rail capacitance in F (default: the power sizing's, by corner)")
+    predicting.add_argument("--load-a", type=float, help="read cycles' average current at VDD in A (default: the power sizing's)")
+    predicting.add_argument("--loads", default=str(size.OUT / "power.json"), help="wake loads that `sherd size power` wrote")
     predicting.add_argument("--vdd", type=float, help="supply in V (default: each corner's)")
     args = parser.parse_args(argv)
 

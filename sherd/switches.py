@@ -523,12 +523,31 @@ def size_power(fits_path, limits, search, sizes_path, netlists, work, jobs=1):
     return table, choices, measured, row.corners
 
 
-def write(table, choices, measured, droop_names, sizes_out, report_in, report_out):
+def wake_loads(choices, measured):
+    """{corner: {"rail_f", "load_a"}} for `sherd predict wake`: the rail's capacitance over the wake's swing,
+    the bare array's and the chosen decap's, and the read cycles' current, at each corner where both are measured."""
+    decap = next(choice.size[2] for choice in choices if choice.part == "decap")
+    return {name: {"rail_f": measured.rail[name] + decap * measured.units[name].decap_swing, "load_a": measured.read[name]}
+            for name in measured.rail if name in measured.read}
+
+
+def read_wake_loads(path):
+    """The loads that `sherd size power` measured for the wake, by corner."""
+    try:
+        found = json.loads(Path(path).read_text())
+        return {str(name): (float(entry["rail_f"]), float(entry["load_a"])) for name, entry in found.items()}
+    except (OSError, json.JSONDecodeError, AttributeError, KeyError, TypeError, ValueError) as error:
+        raise SwitchError(f"{path}: no wake loads of `sherd size power` ({error!r})") from None
+
+
+def write(table, choices, measured, droop_names, sizes_out, report_in, report_out, loads_out=None):
     report_in = Path(report_in)
     if not report_in.is_file():
         raise SwitchError(f"{report_in}: no sizing report to add the power section to; run `sherd size cell` first")
     contents = {Path(sizes_out): size.sizes_text(with_choices(table, choices)),
                 Path(report_out): with_section(report_in.read_text(), section(choices, measured, droop_names))}
+    if loads_out:
+        contents[Path(loads_out)] = json.dumps(wake_loads(choices, measured), indent=1, sort_keys=True) + "\n"
     for path, content in contents.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         if not path.is_file() or path.read_text() != content:

@@ -205,3 +205,25 @@ def test_with_choices_writes_fingers():
     assert result["power"]["header"] == {"w": 2.0, "l": 0.18, "fingers": 6}
     assert result["power"]["decap"]["fingers"] == 12
     assert result["power"]["gate_n"] == {"w": 0.3, "l": 0.13}
+
+
+# The wake's loads: the bare rail plus the decap's fingers, and the read current, at each corner measured.
+def test_wake_loads_add_the_decap():
+    unit = switches.Unit(leak={}, gate={}, decap_leak=0.0, decap_swing=50e-15, decap_top=52e-15)
+    measured = switches.Measured(load={}, read={"tt": 6e-6}, rail={"tt": 0.14e-12, "ss_cold": 0.13e-12},
+                                 retention={}, retention_high={}, units={"tt": unit, "ss_cold": unit})
+    loads = switches.wake_loads([switches.Choice("decap", (2.0, 2.0, 20), {})], measured)
+    assert loads == {"tt": {"rail_f": pytest.approx(1.14e-12), "load_a": 6e-6}}
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"tt": {"rail_f": 1e-12}}', '{"tt": {"rail_f": "x", "load_a": 1}}', "[1]"])
+def test_read_wake_loads_refuses(tmp_path, text):
+    path = tmp_path / "power.json"
+    path.write_text(text)
+    with pytest.raises(switches.SwitchError):
+        switches.read_wake_loads(path)
+
+
+def test_read_wake_loads_missing(tmp_path):
+    with pytest.raises(switches.SwitchError):
+        switches.read_wake_loads(tmp_path / "none.json")

@@ -61,11 +61,11 @@ The power switches are sized last, on the load that the schematic array with its
 |---|---|
 | `sherd size power` | the power part of `design/sizes.toml` (header, decap, clamp and the header's gate driver) and the section "Power switches" of `doc/sizing.md` |
 
-The wake of the gated rail is predicted from the fit before the macro exists. The header is given on the command line and must be a fitted geometry; the rail's capacitance is the array's and the decap's, from the sizing report.
+The wake of the gated rail is predicted from the fit before the macro exists. By default the header is the sizes file's, and the rail's capacitance (the array's and the decap's) and the read load are those that `sherd size power` measured at each corner, in build/size/power.json.
 
 | Command | Prints |
 |---|---|
-| `sherd predict wake --header W L FINGERS --rail-f C --load-a I` | at each corner, the time for the rail to rise from VRET to VDD - 50 mV through the PMOS header (EKV current, gate at 0) against the read cycles' load (I at VDD, in proportion to the rail), integrated as C dV / (I_header - I_load), plus one read access of 8 ns |
+| `sherd predict wake [--header W L FINGERS] [--rail-f C] [--load-a I]` | at each corner, the time for the rail to rise from VRET to VDD - 50 mV through the PMOS header (EKV current, gate at 0) against the read cycles' load (I at VDD, in proportion to the rail), integrated as C dV / (I_header - I_load), plus one read access of 8 ns |
 
 ## Layout of the repository
 

@@ -126,7 +126,7 @@ The SNM code agrees with a rotated-axes construction done inside ngspice to with
 
 ## Periphery
 
-The periphery of `sherd_sram8x8` is four cells, each drawn on the bitcell's pitch by its own script in `layout/` from `design/sizes.toml` and signed off on its own with R and C. What the cells do in the macro, and the input gating in `sherd_power` that drives them, are described in `doc/sram8x8.md`.
+The periphery of `sherd_sram8x8` is four cells, each drawn on the bitcell's pitch by its own script in `layout/` from `design/sizes.toml` and signed off on its own with R and C. What the cells do in the macro, and the input gating on VDD that drives them, are described in `doc/sram8x8.md`.
 
 The three column cells are 2.89 um wide, the bitcell's pitch along the word line, and are drawn with the array above them. BL, BLB and VDDA run on Metal2 on the bitcell's own tracks (x 0.17 to 0.37, 2.52 to 2.72 and 1.60 to 1.80 um) to the top edge, and VSS runs on Metal3 rails along the top and bottom edges, as in the bitcell. A control that all eight columns share runs across the whole width on Metal3. The row driver is 2.175 um high, the bitcell's pitch along the bitlines, with its word line on Metal3 at the bitcell's height (y 0.93 to 1.13 um) running to its right edge and VSS rails where the bitcell has them. The macro mirrors columns and rows about their edges, so a shape touches such an edge only where the mirrored neighbour meets it on the same net (a full-width rail or line, a full-height track, or an n-well on a shared supply), and every other shape keeps half its layer's spacing from it. Each cell carries its own substrate and n-well ties, and `rules/check.py` finds no violation in any of them.
 
@@ -230,7 +230,7 @@ DEC_N is the NAND3 of the row's three address literals, and WL = NOR2(DEC_N, WLE
 | DRIVE_N0, DRIVE_N1 | 0.3/0.13 | EKV: the word line from VDDA to 20 % of it in 0.3 ns, at VDDA of 1.2 V and 0.6 V with the gate at VDD, gives 0.204 ns at ss_hot. 0.2 um gives 0.276 ns. This sets the hold time after WLE falls. |
 | DECODE_N0 to N2, DECODE_P0 to P2 | 0.45/0.13, 0.3/0.13 | by hand, first-cut values that were kept: the NAND3 has 5 ns from an address change to WLE, so its speed sets no figure, and WLE_N alone times the word line |
 
-The `row_driver` bench drives a row of eight cells whose driver is addressed in the first and third of three cycles, with WLE_N from a NAND2 of kit devices on VDD standing in for the gate in `sherd_power`. A second row on half the supply has a long WLE of its own, so that `hold_ns` is taken from a word line that is fully up (99.96 % of its rail at ss_cold). `stray_pct` is the highest word line outside its windows, across the address changes and the cycle that addresses another row.
+The `row_driver` bench drives a row of eight cells whose driver is addressed in the first and third of three cycles, with WLE_N from a NAND2 of kit devices on VDD standing in for the input gating. A second row on half the supply has a long WLE of its own, so that `hold_ns` is taken from a word line that is fully up (99.96 % of its rail at ss_cold). `stray_pct` is the highest word line outside its windows, across the address changes and the cycle that addresses another row.
 
 | Row | Limit | ss_cold | ff_hot |
 |---|---|---|---|

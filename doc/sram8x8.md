@@ -1,4 +1,4 @@
-# sherd_sram8x8 (periphery cells built, macro not built yet)
+# sherd_sram8x8 (periphery and power cells built, macro not built yet)
 
 `sherd_sram8x8` holds 8 words of 8 bits, one word to a row of bitcells. The array and its periphery (row drivers, precharge, write drivers and sense) sit on a gated rail VDDA, so every word line and bitline swings to the same voltage as the cells. Only the power control, with the input gating described below, and the output isolation stay on VDD. In retention VDDA is held near VRET by an NMOS clamp, and in active mode a PMOS header ties it to VDD. The macro has no clock, and a sequencer outside it drives the phases of a 10 ns cycle.
 
@@ -27,7 +27,7 @@
 
 ADDR, DIN and WE must hold their values after WLE falls until every word line is low. A new address that reaches the row decoder before the word line has fallen opens a second word while the bitlines still carry the written data, and overwrites it. On the lone bitcell (schematic, no bitline or word-line load), a word-line pulse of 20 ps between 20 ps edges already overwrites the cell at tt, ff, fs_hot and the cold slow corners, so no glitch on a row can be tolerated.
 
-The hold time was measured with the `row_driver` bench on the schematic row driver and a row of eight schematic bitcells at ss_cold, on a rail of 0.6 V (`signoff sim signoff/sherd.toml row_driver --corner ss_cold --schematic` at commit e6f29bd, 2026-12-24). WLE_N came from a NAND2 of kit devices on VDD standing in for the gate in `sherd_power`, and the word line was fully up (100 % of its rail) when WLE fell. From WLE falling to the word line below 20 % of the rail took 0.119 ns, with the earlier drive of three PMOS fingers of 0.35 um. After extraction, with today's four fingers of 0.3 um, the sign-off gives 0.228 ns at ss_cold and 0.188 ns at ff_hot (row `row_hold`, in the datasheet; the `.ci/run` of commit 968bf2c). The sequencer keeps ADDR, DIN, WE and SLEEP until the start of the next cycle, 2 ns after WLE falls, which leaves a factor of 8 over the extracted figure. The word line falls through an NMOS whose gate WLE_N swings to VDD, so the hold time barely grows as VDDA drops (0.319 ns on the full 1.2 V rail after extraction at ss_cold, against 0.228 ns at 0.6 V). The macro bench will measure it again with the real gate.
+The hold time was measured with the `row_driver` bench on the schematic row driver and a row of eight schematic bitcells at ss_cold, on a rail of 0.6 V (`signoff sim signoff/sherd.toml row_driver --corner ss_cold --schematic` at commit e6f29bd, 2026-12-24). WLE_N came from a NAND2 of kit devices on VDD standing in for the input gating, and the word line was fully up (100 % of its rail) when WLE fell. From WLE falling to the word line below 20 % of the rail took 0.119 ns, with the earlier drive of three PMOS fingers of 0.35 um. After extraction, with today's four fingers of 0.3 um, the sign-off gives 0.228 ns at ss_cold and 0.188 ns at ff_hot (row `row_hold`, in the datasheet; the `.ci/run` of commit 968bf2c). The sequencer keeps ADDR, DIN, WE and SLEEP until the start of the next cycle, 2 ns after WLE falls, which leaves a factor of 8 over the extracted figure. The word line falls through an NMOS whose gate WLE_N swings to VDD, so the hold time barely grows as VDDA drops (0.319 ns on the full 1.2 V rail after extraction at ss_cold, against 0.228 ns at 0.6 V). The macro bench will measure it again with the real gate.
 
 ## Periphery
 
@@ -46,7 +46,7 @@ The write driver pulls only the bitline that must go low. The other one stays wh
 
 ## Input gating
 
-The periphery takes its controls from the VDD domain, gated by SLEEP once for the whole macro, beside the break-before-make driver of the power switches in `sherd_power`. Every gate on VDDA is then driven to 0 or to VDD, which turns a PMOS on VDDA fully off at any rail, and no channel joins VDD to VDDA except the header.
+The periphery takes its controls from the VDD domain, gated by SLEEP once for the whole macro in a gating cell on VDD beside `sherd_power`, which is drawn with the macro. Every gate on VDDA is then driven to 0 or to VDD, which turns a PMOS on VDDA fully off at any rail, and no channel joins VDD to VDDA except the header.
 
 | Signal | Logic | Drives |
 |---|---|---|
@@ -60,6 +60,21 @@ The periphery takes its controls from the VDD domain, gated by SLEEP once for th
 The address and the data are gated too, although no word line can open in retention, because a sequencer that goes on cycling them would otherwise switch every decoder and data inverter on the 0.5 V rail. The review of this gating (design review, P9-1) measured 572 nA from VRET at tt with ADDR and DIN toggling against 0.16 nA with them still, and current pulses of several uA back into VRET.
 
 SLEEP changes only at the start of a cycle, as ADDR, DIN and WE do, because a SLEEP edge inside the WLE window would cut a write short.
+
+## Power control
+
+`sherd_power` holds the header (4 x 2/0.13 um PMOS, VDD to VDDA, n-well on VDD), the clamp (8 x 1/0.13 um NMOS, VRET to VDDA), a decap on VDDA (20 x 2/2 um NMOS, gate on VDDA) and the break-before-make driver on VDD. `sherd size power` chose them on the load of the schematic array (`doc/sizing.md`), and `doc/power_study.md` checks them on the schematic. The decap carries the charge that the precharge draws after a write, about 50 fC in its first nanosecond, so that the header can stay small enough to leak less than the array at every hot corner (design review P10-1).
+
+| Port | Function |
+|---|---|
+| SLEEP | 1 turns the header off, then the clamp on; 0 turns the clamp off, then the header on |
+| VDDA | the gated rail |
+| VRET | retention supply, fed through the clamp |
+| VDD, VSS | supply of the driver and the header's source and n-well |
+
+The driver makes HG (the header's gate) as SLEEP or CD, and CG (the clamp's gate) as SLEEP and HD, where HD and CD are HG and CG through two inverters of 0.15/1 um each. The clamp therefore turns on only after the header's gate is up, and the header only after the clamp's gate is down; the `power` bench measures the gap between the two (at least 0.1 ns, row `power_gap`). Because every gate sits on VDD, the clamp is off without VDD, and VRET cannot reach VDD at power-up (design review DR-7).
+
+The sequencer's dwell in retention is 250 ns: twice the clamp's settling to VRET + 5 mV at ss_cold with VDD at 1.08 V, 120.6 ns on the schematic array (`doc/power_study.md`). Each entry sends the rail's charge, about 0.8 pC to 0.9 pC, into VRET, which must take it (design review P10-3).
 
 ## Retention
 
