@@ -78,6 +78,8 @@ The clamp's source at VRET raises its threshold, so at ss_cold and 1.08 V its ga
 
 The rail reaches VDD - 50 mV 1.5 ns to 2.7 ns after SLEEP falls, without reads. The wake row's limit is 100 ns.
 
+`sherd predict wake`, on the loads that `sherd size power` measured (1.07 pF to 1.15 pF with the decap, and 6.2 uA to 7.0 uA of reads), gives a rail time of 0.93 ns at tt, 1.02 ns at ss_cold, 1.14 ns at ss_hot and 0.80 ns at ff_hot, before the read access of 8 ns (run of 2026-12-24 on the loads of commit 3995a8d). The study's figures from SLEEP's edge are 1.1 ns to 1.6 ns longer. That is the driver's delay before the header's gate falls: the clamp's gate first, then the two delay inverters of the break-before-make gap. The prediction leaves it out, which the comparison with the macro's wake must mend (`sizing:wake_prediction` in `signoff/pending`).
+
 ### Droop
 
 | Corner | Droop in ngspice, mV | EKV droop, mV |
