@@ -6,10 +6,11 @@ vret vret 0 dc {vret}
 * SLEEP from the sequencer: active, retention from 5 ns to 405 ns, then the wake
 vsleep sleep 0 pwl 0 0 5n 0 5.1n {vdd} 405n {vdd} 405.1n 0
 
-* The array's rail without the cell: its capacitance in the sizing report (0.14 pF at tt), and a sink above the
-* array's largest current at VRET (316 nA at ff_hot)
+* The array's rail without the cell: its capacitance in the sizing report (0.14 pF at tt), and from 300 ns a sink
+* above the array's largest current at VRET (316 nA at ff_hot). The sink starts after the settling, which it
+* would otherwise help far more than the array's own current does at the cold corners.
 crail vdda 0 0.14p
-iarray vdda 0 dc 0.4u
+iarray vdda 0 pwl 0 0 300n 0 301n 0.4u
 
 xdut sleep vdda vret vdd 0 sherd_power
 .csparam supply={vdd}
@@ -31,7 +32,7 @@ meas tran clamp_on when v(xdut.cg)=$&low rise=1
 meas tran clamp_off when v(xdut.cg)=$&low fall=1
 meas tran header_on when v(xdut.hg)=$&high fall=1
 let gap_ns = 1e9 * min(clamp_on - header_off, header_on - clamp_off)
-meas tran rail_settled when v(vdda)=$&settled fall=1
+meas tran rail_settled when v(vdda)=$&settled fall=1 from=5n to=300n
 let settle_ns = 1e9 * (rail_settled - slept)
 meas tran held find v(vdda) at=400n
 let drop_mv = 1e3 * (retention - held)

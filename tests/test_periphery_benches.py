@@ -149,3 +149,57 @@ def test_a_row_driver_that_ignores_an_address_bit_strays(tmp_path):
     loose = RC_ROW_DRIVER.replace("V(A0) > 0.6 && ", "")
     figures, _ = run_bench(tmp_path, "row_driver", {"sherd_row_driver": loose, "sherd_bitcell": CAPACITOR_CELL})
     assert figures["stray_pct"] > 90
+
+
+# Power switches: a stand-in whose gates follow SLEEP through RC filters, with switches for the header and the clamp.
+def switched_power(tau_h, tau_c, clamp_ohms=10e3):
+    return f""".subckt sherd_power SLEEP VDDA VRET VDD VSS
+RH SLEEP hg 1k
+CH hg VSS {tau_h / 1e3:g}
+RC SLEEP cg 1k
+CC cg VSS {tau_c / 1e3:g}
+SH VDD VDDA VSS hg header
+SC VDDA CLAMPED cg VSS clamp
+RCLAMP CLAMPED VRET {clamp_ohms:g}
+.model header sw vt=-0.6 vh=0 ron=100 roff=1e15
+.model clamp sw vt=0.6 vh=0 ron=1e-3 roff=1e15
+.ends sherd_power
+"""
+
+
+def run_power(folder, cell):
+    return run_bench(folder, "power", {"sherd_power": cell}, edits=[("{vret}", "0.5")])
+
+
+def test_power_of_the_drawn_cell(tmp_path):
+    figures, _ = run_bench(tmp_path, "power", edits=[("{vret}", "0.5")])
+    assert figures["gap_ns"] > 0.1
+    assert 0 < figures["settle_ns"] < 150
+    assert 0 < figures["drop_mv"] < 10
+    assert 0 < figures["wake_rail_ns"] < 10
+
+
+# Entry: CG reaches 10 % tau_c ln(10/9) after SLEEP, HG 90 % tau_h ln 10; the wake mirrors it. Both orders of a
+# slow and a fast gate, so the shorter gap is taken from the entry in one and from the wake in the other.
+@pytest.mark.parametrize("tau_h, tau_c", [(0.1e-9, 10e-9), (10e-9, 0.1e-9)])
+def test_power_gap_by_hand(tmp_path, tau_h, tau_c):
+    figures, _ = run_power(tmp_path, switched_power(tau_h, tau_c))
+    entry = tau_c * math.log(10 / 9) - tau_h * math.log(10)
+    wake = tau_h * math.log(10 / 9) - tau_c * math.log(10)
+    assert figures["gap_ns"] == pytest.approx(1e9 * min(entry, wake), rel=0.03)
+
+
+# The clamp closes as CG passes 0.6 V, tau_c ln 2 after SLEEP, and takes 0.14 pF through 10 kOhm to within 5 mV
+# of VRET in RC ln(0.7 / 0.005) more; the 0.4 uA sink from 300 ns then holds the rail 4 mV below VRET.
+def test_power_settle_and_drop_by_hand(tmp_path):
+    tau_c = 2e-9
+    figures, _ = run_power(tmp_path, switched_power(0.1e-9, tau_c))
+    settle = tau_c * math.log(2) + 10e3 * 0.14e-12 * math.log(0.7 / 0.005)
+    assert figures["settle_ns"] == pytest.approx(1e9 * settle, rel=0.03)
+    assert figures["drop_mv"] == pytest.approx(4.0, rel=0.01)
+
+
+def test_power_clamp_that_never_settles_gives_no_figure(tmp_path):
+    figures, log = run_power(tmp_path, switched_power(0.1e-9, 2e-9, clamp_ohms=1e12))
+    assert "settle_ns" not in figures
+    assert "rail_settled" in log and "failed" in log
