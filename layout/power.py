@@ -1,5 +1,7 @@
-"""Draws the SHERD power cell (VDDA header, retention clamp and their break-before-make driver) from the sizes file."""
+"""Draws the SHERD power cell (VDDA header, retention clamp, their break-before-make driver and the VDDA decap) from the
+sizes file."""
 
+import itertools
 import math
 import sys
 from dataclasses import dataclass, field
@@ -11,8 +13,8 @@ sys.path[:0] = [str(HERE.parent), str(HERE)]
 import draw  # noqa: E402
 from draw import (  # noqa: E402
     ACTIV_OVER_CONTACT, ACTIV_SPACE, CONTACT, CONTACT_SPACE, CONTACT_TO_GATE, CONTACT_TO_NARROW_GATE, CONTACTED,
-    CUT, GRID, METAL, NWELL_OVER_P, POLY_ENDCAP, POLY_OVER_CONTACT, PSD_OVER_PGATE, PSD_OVER_P_IN_NWELL, PSD_OVER_P_IN_PWELL, PSD_SPACE, PSD_TO_N, PSD_TO_NGATE, PSD_TO_N_IN_NWELL,
-    on_grid,
+    CUT, GRID, METAL, NWELL_OVER_P, NWELL_TO_N, NWELL_TO_TIE, POLY_ENDCAP, POLY_OVER_CONTACT, POLY_SPACE, POLY_TO_ACTIV,
+    PSD_OVER_PGATE, PSD_OVER_P_IN_NWELL, PSD_OVER_P_IN_PWELL, PSD_SPACE, PSD_TO_N, PSD_TO_NGATE, PSD_TO_N_IN_NWELL, on_grid,
 )
 from sherd import sizes  # noqa: E402
 
@@ -24,6 +26,7 @@ DEVICES = tuple(sizes.MODELS[BLOCK])
 RANGES = {
     "header": ((1.0, 2.0), (0.13, 0.5), range(2, 65, 2)),
     "clamp": ((0.7, 2.0), (0.13, 0.5), range(1, 9)),
+    "decap": ((2.0, 2.0), (2.0, 2.0), range(4, 49)),
     "drive_n": ((0.15, 0.5), (0.13, 0.13), range(1, 9)),
     "drive_p": ((0.15, 0.5), (0.13, 0.13), range(1, 9)),
     "gate_n": ((0.15, 0.5), (0.13, 0.13), range(1, 2)),
@@ -66,6 +69,13 @@ TIE_PITCH = 2 * CONTACT_PITCH
 HEADER_STRAP = draw.rule("M1_e_w")
 STRAP_GAP = 300  # between the Metal3 straps
 STRAP_PAIR = 8000  # about this wide for each VDD and VDDA pair of straps
+
+# Decap rows above the header: the zone between two rows holds a VDDA poly bar or a substrate tie (VSS)
+TIE_GAP = on_grid(max(ACTIV_SPACE, PSD_OVER_P_IN_PWELL + PSD_TO_NGATE, POLY_ENDCAP + POLY_TO_ACTIV))  # row to tie
+TIE_ZONE = 2 * TIE_GAP + TIE
+DECAP_BOTTOM = max(NWELL_TO_TIE + TIE + TIE_GAP, NWELL_TO_N)  # from the header's n-well to the first row
+DECAP_TOP = {"VSS": TIE_GAP + TIE + PSD_OVER_P_IN_PWELL + EDGE_PSD,
+             "VDDA": POLY_ENDCAP + 2 * POLY_PAD + max(EDGE_M1, POLY_SPACE // 2)}
 
 # Left edge: the SLEEP pin down to the bottom edge, then HG up to the header
 X_SLEEP = 300
@@ -215,9 +225,13 @@ class Cell:
     then the clamp. Every gate has its poly contact on the track of its input, and every output goes from the
     drain bars up Metal2 to its track. The header is folded into rows that face each other in turn, so that
     the rows share their VDD zones (n-well tie under a Metal2 bus) and their VDDA zones (HG poly bar under a
-    Metal2 bus), and Metal3 straps over the rows take VDD and VDDA from the buses to the top edge."""
+    Metal2 bus), and Metal3 straps over the rows take VDD and VDDA from the buses to the top edge. The decap
+    sits above the header, out of the well, folded the same way: its rows share VSS zones (substrate tie) and
+    VDDA zones (poly bar of its gates), each under a Metal2 bus. The VDDA buses meet the VDDA straps, and the
+    VSS buses a Metal3 column down the left edge to the VSS rail."""
     header: Fet
     clamp: Fet
+    decap: Fet
     drive_n: Fet
     drive_p: Fet
     gate_n: Fet
@@ -231,11 +245,17 @@ class Cell:
                 raise SystemExit(f"{BLOCK}.{second}: l must equal {first}'s, because the two share their gates")
         self.plan_logic()
         self.plan_logic_rows()
-        # the fold that keeps the cell's longer side shortest, so a small header stays in one row
-        self.rows = min(self.folds(), key=lambda rows: (max(self.fold_width(rows), self.fold_height(rows)),
-                                                        self.fold_width(rows) * self.fold_height(rows)))
+        # the folds of header and decap that keep the cell's longer side shortest, so a small header stays in one row
+        def sides(folds):
+            rows, decap_rows = folds
+            return (max(self.fold_width(rows), self.decap_width(decap_rows)),
+                    self.fold_height(rows) + self.decap_height(decap_rows))
+
+        self.rows, self.decap_rows = min(itertools.product(self.folds(), self.decap_folds()),
+                                         key=lambda folds: (max(sides(folds)), math.prod(sides(folds))))
         self.plan_header()
         self.plan_straps()
+        self.plan_decap()
 
     # Logic
 
@@ -332,8 +352,9 @@ class Cell:
         self.diff_left, self.diff_right = LEFT - REGION, self.columns[-1] + REGION
         self.per_column = contacts_in(w)
         self.contact_span = self.per_column * CONTACT + (self.per_column - 1) * CONTACT_SPACE
-        self.width = self.fold_width(self.rows)
-        self.height = self.fold_height(self.rows)
+        self.header_top = self.fold_height(self.rows)
+        self.width = max(self.fold_width(self.rows), self.decap_width(self.decap_rows))
+        self.height = self.header_top + self.decap_height(self.decap_rows)
 
         # rows from the bottom; the zone above an even row is VDDA (poly bar), above an odd row VDD (n-well tie)
         self.row_bottoms, self.y_bars, self.y_ties = [], [], [self.y_tie]
@@ -356,7 +377,7 @@ class Cell:
         self.buses = []
         for zone, net in enumerate(self.zone_nets):
             low = centres[zone - 1] + WIDE // 2 if zone else self.y_pbar + M2_END + WIDE
-            high = centres[zone] - WIDE // 2 if zone < self.rows else self.height - EDGE_M2
+            high = centres[zone] - WIDE // 2 if zone < self.rows else self.header_top - EDGE_M2
             self.buses.append((net, on_grid(low), down(high)))
 
     def row_contacts(self, row):
@@ -372,6 +393,59 @@ class Cell:
         for index in range(2 * pairs):
             left = self.bus_left + index * (width + STRAP_GAP)
             self.straps.append(("VDD" if index % 2 == 0 else "VDDA", left, left + width))
+
+    # Decap
+
+    def decap_folds(self):
+        """Row counts of the decap, whose last row may be shorter than the others."""
+        count = self.decap.fingers
+        return [rows for rows in range(1, count + 1) if (rows - 1) * math.ceil(count / rows) < count]
+
+    def decap_width(self, rows):
+        pitch = CONTACT + 2 * CONTACT_TO_GATE + self.decap.l
+        right = LEFT + math.ceil(self.decap.fingers / rows) * pitch + REGION
+        return 2 * GRID * math.ceil((right + MARGIN) / (2 * GRID))
+
+    def decap_height(self, rows):
+        inner = [TIE_ZONE if zone % 2 == 0 else VDDA_ZONE for zone in range(1, rows)]
+        return DECAP_BOTTOM + rows * self.decap.w + sum(inner) + DECAP_TOP["VSS" if rows % 2 == 0 else "VDDA"]
+
+    def plan_decap(self):
+        decap, w, rows = self.decap, self.decap.w, self.decap_rows
+        per_row = math.ceil(decap.fingers / rows)
+        self.decap_fingers = [min(per_row, decap.fingers - row * per_row) for row in range(rows)]
+        pitch = CONTACT + 2 * CONTACT_TO_GATE + decap.l
+        self.decap_columns = [LEFT + k * pitch for k in range(per_row + 1)]
+        self.decap_span = contacts_in(w) * CONTACT + (contacts_in(w) - 1) * CONTACT_SPACE
+
+        # zones from the bottom: a tie under every even row, a poly bar above it
+        first = self.header_top + DECAP_BOTTOM
+        self.decap_bottoms, self.decap_ties, self.decap_bars = [], [first - TIE_GAP - TIE // 2], []
+        bottom = first
+        for row in range(rows):
+            self.decap_bottoms.append(bottom)
+            top = bottom + w
+            if row % 2 == 0:
+                self.decap_bars.append(top + VDDA_ZONE // 2)
+                bottom = top + VDDA_ZONE
+            else:
+                self.decap_ties.append(top + TIE_GAP + TIE // 2)
+                bottom = top + TIE_ZONE
+
+        # a Metal2 bus over each zone, reaching the middle of the rows beside it; VSS runs on to the left edge
+        self.vss_right = self.bus_left - WIDE
+        centres = [bottom + w // 2 for bottom in self.decap_bottoms]
+        self.decap_buses = []
+        for zone in range(rows + 1):
+            net = "VSS" if zone % 2 == 0 else "VDDA"
+            low = centres[zone - 1] + WIDE // 2 if zone else self.header_top - EDGE_M2 + WIDE
+            high = centres[zone] - WIDE // 2 if zone < rows else self.height - EDGE_M2
+            self.decap_buses.append((net, EDGE_M2 if net == "VSS" else self.bus_left, on_grid(low), down(high)))
+
+    def decap_contacts(self, row):
+        """Centres of the contacts in each column of a decap row."""
+        first = self.decap_bottoms[row] + (self.decap.w - self.decap_span) // 2 + HALF
+        return [first + k * CONTACT_PITCH for k in range(contacts_in(self.decap.w))]
 
     @property
     def area(self):
@@ -461,6 +535,8 @@ def draw_logic(canvas, cell):
     for net, (low, high) in cell.spans.items():
         y = cell.y_track[cell.track[net]]
         canvas.rect("Metal1", low, y - VIA1_SIDE, high, y + VIA1_SIDE)
+    low, _ = cell.spans["CG"]
+    draw.label(canvas, "Metal1", "CG", low + VIA1_END, cell.y_track[cell.track["CG"]])
     canvas.rect("pSD", cell.p_left - PSD_OVER_P_IN_NWELL, y_pbot - PSD_OVER_PGATE, cell.p_right + PSD_OVER_P_IN_NWELL,
                 cell.p_psd_top)
 
@@ -520,11 +596,12 @@ def draw_header(canvas, cell):
     y = cell.y_track[cell.track["HG"]]
     draw.square(canvas, "Via1", X_HG, y, VIA1.size)
     canvas.rect("Metal2", X_HG - M2_SIDE, y - M2_END, X_HG + M2_SIDE, cell.y_bars[-1] + M2_END)
+    draw.label(canvas, "Metal2", "HG", X_HG, y)
 
     # Metal1 over each column, across the zone on its own net's side, with vias up to the zone's bus
     for zone, (net, bus_low, bus_high) in enumerate(cell.buses):
         low = cell.row_contacts(zone - 1)[0] - VIA1_END if zone else cell.y_tie
-        high = cell.row_contacts(zone)[-1] + VIA1_END if zone < cell.rows else cell.height - EDGE_M1
+        high = cell.row_contacts(zone)[-1] + VIA1_END if zone < cell.rows else cell.header_top - EDGE_M1
         for x in cols[0 if net == "VDD" else 1::2]:
             canvas.rect("Metal1", x - HEADER_STRAP // 2, low, x + HEADER_STRAP // 2, high)
             for y in spread(max(low, bus_low), min(high, bus_high), 2 * M2_END, VIA1_PITCH):
@@ -550,7 +627,7 @@ def draw_header(canvas, cell):
             top = above - TIE // 2 - PSD_TO_N_IN_NWELL
         canvas.rect("pSD", cell.diff_left - PSD_OVER_P_IN_NWELL, bottom, cell.diff_right + PSD_OVER_P_IN_NWELL, top)
     canvas.rect("NWell", min(cell.diff_left, cell.p_left) - NWELL_OVER_P, cell.y_pbot - NWELL_OVER_P,
-                max(cell.diff_right, cell.p_right) + NWELL_OVER_P, cell.height)
+                max(cell.diff_right, cell.p_right) + NWELL_OVER_P, cell.header_top)
 
     # buses, and the straps that take them to the top edge
     for net, bottom, top in cell.buses:
@@ -562,8 +639,56 @@ def draw_header(canvas, cell):
     for net, left, right in cell.straps:
         canvas.rect("Metal3", left, cell.buses[0][1], right, cell.height)
         if net not in labelled:
-            draw.label(canvas, "Metal3", net, (left + right) // 2, cell.height - M3_END)
+            draw.label(canvas, "Metal3", net, down((left + right) // 2), cell.height - M3_END)
             labelled.add(net)
+
+
+def draw_decap(canvas, cell):
+    cols, w, l = cell.decap_columns, cell.decap.w, cell.decap.l
+    left, right = cols[0] - REGION, cols[-1] + REGION
+    gate_left = cols[0] + HALF + CONTACT_TO_GATE
+    gate_right = cols[-2] + HALF + CONTACT_TO_GATE + l
+
+    # rows, each source and drain on Metal1 to its tie, each gate from its endcap into the poly bar
+    for row, (bottom, fingers) in enumerate(zip(cell.decap_bottoms, cell.decap_fingers)):
+        top = bottom + w
+        canvas.rect("Activ", left, bottom, cols[fingers] + REGION, top)
+        tie, bar = cell.decap_ties[(row + 1) // 2], cell.decap_bars[row // 2]
+        contacts = cell.decap_contacts(row)
+        for x in cols[:fingers + 1]:
+            for y in contacts:
+                draw.contact(canvas, x, y)
+            canvas.rect("Metal1", x - HALF, min(tie, contacts[0] - CONT_END), x + HALF, max(tie, contacts[-1] + CONT_END))
+        low, high = (bottom - POLY_ENDCAP, bar + POLY_PAD) if row % 2 == 0 else (bar - POLY_PAD, top + POLY_ENDCAP)
+        for x in cols[:fingers]:
+            start = x + HALF + CONTACT_TO_GATE
+            canvas.rect("GatPoly", start, low, start + l, high)
+
+    # VDDA: contacts all along each poly bar, under Metal1 with vias up to the bus
+    for y in cell.decap_bars:
+        canvas.rect("GatPoly", gate_left, y - POLY_PAD, gate_right, y + POLY_PAD)
+        xs = spread(gate_left + POLY_OVER_CONTACT, gate_right - POLY_OVER_CONTACT, CONTACT, TIE_PITCH)
+        for x in xs:
+            draw.contact(canvas, x, y)
+        canvas.rect("Metal1", xs[0] - CONT_END, y - CONT_END, xs[-1] + CONT_END, y + CONT_END)
+        for x in spread(xs[0] - CONT_END + VIA1.below_end, xs[-1] + CONT_END - VIA1.below_end, VIA1.size, VIA1_PITCH):
+            draw.square(canvas, "Via1", x, y, VIA1.size)
+
+    # VSS: substrate ties between the rows, a via on each tie contact
+    for y in cell.decap_ties:
+        for x in tie_strip(canvas, left, right, y, well=False):
+            draw.square(canvas, "Via1", x, y, VIA1.size)
+
+    # buses onto the VDDA straps and the VSS column
+    for net, bus_left, bottom, top in cell.decap_buses:
+        canvas.rect("Metal2", bus_left, bottom, cell.bus_right, top)
+        if net == "VSS":
+            via_array(canvas, "Via2", bus_left, bottom, cell.vss_right, top)
+        for strap, strap_left, strap_right in cell.straps:
+            if strap == net:
+                via_array(canvas, "Via2", strap_left, bottom, strap_right, top)
+    column_top = max(top for net, _, _, top in cell.decap_buses if net == "VSS")
+    canvas.rect("Metal3", 0, 0, cell.vss_right, column_top)
 
 
 def draw_edges(canvas, cell):
@@ -586,13 +711,14 @@ def draw_edges(canvas, cell):
     draw.label(canvas, "Metal2", "SLEEP", X_SLEEP, RAIL_TOP + M2_END)
 
 
-def build(header, clamp, drive_n, drive_p, gate_n, gate_p, delay_n, delay_p):
-    devices = (header, clamp, drive_n, drive_p, gate_n, gate_p, delay_n, delay_p)
+def build(header, clamp, decap, drive_n, drive_p, gate_n, gate_p, delay_n, delay_p):
+    devices = (header, clamp, decap, drive_n, drive_p, gate_n, gate_p, delay_n, delay_p)
     cell = Cell(*(fet(device, name) for device, name in zip(devices, DEVICES)))
     canvas = draw.Canvas(NAME)
     draw_logic(canvas, cell)
     draw_clamp(canvas, cell)
     draw_header(canvas, cell)
+    draw_decap(canvas, cell)
     draw_edges(canvas, cell)
     canvas.rect("prBoundary", 0, 0, cell.width, cell.height)
     return canvas, cell

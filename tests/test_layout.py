@@ -334,14 +334,16 @@ def test_write_driver_refuses_unequal_fingers(tmp_path):
 
 
 # Power cell: header (w, l, fingers), clamp (w, l, fingers), drive_n and drive_p fingers, gate_n and gate_p
-# widths, and delay_n and delay_p widths at their length. Nominal, the halved header of the planted fault,
-# both ends of every range, the large header folded into three rows, and mixes of narrow and wide devices.
+# widths, delay_n and delay_p widths at their length, and decap fingers. Nominal, the halved header of the
+# planted fault, both ends of every range, the large header folded into three rows, mixes of narrow and wide
+# devices, then the decap at both ends of its range, with a short last row, and beside the largest header.
 POWER = layout_module("power")
 
 
-def power_table(header, clamp=(1.0, 0.13, 2), drive=(2, 4), gate=(0.3, 0.3), delay=(0.15, 0.15, 0.13)):
+def power_table(header, clamp=(1.0, 0.13, 2), drive=(2, 4), gate=(0.3, 0.3), delay=(0.15, 0.15, 0.13), decap=20):
     entry = lambda w, l, fingers=1: {"w": w, "l": l, "fingers": fingers}
-    return {"power": {"header": entry(*header), "clamp": entry(*clamp), "drive_n": entry(0.5, 0.13, drive[0]),
+    return {"power": {"header": entry(*header), "clamp": entry(*clamp), "decap": entry(2.0, 2.0, decap),
+                      "drive_n": entry(0.5, 0.13, drive[0]),
                       "drive_p": entry(0.5, 0.13, drive[1]), "gate_n": entry(gate[0], 0.13),
                       "gate_p": entry(gate[1], 0.13), "delay_n": entry(delay[0], delay[2]),
                       "delay_p": entry(delay[1], delay[2])}}
@@ -355,6 +357,11 @@ POWER_SIZES = [
     power_table((2.0, 0.35, 48)),
     power_table((1.0, 0.5, 64), (1.0, 0.13, 5), (1, 8), (0.5, 0.15), (0.15, 0.5, 0.5)),
     power_table((2.0, 0.18, 14), (1.0, 0.13, 3), (7, 2), (0.2, 0.45), (0.3, 0.15, 0.13)),
+    power_table((2.0, 0.13, 4), (1.0, 0.13, 8), decap=4),
+    power_table((2.0, 0.13, 4), (1.0, 0.13, 8), decap=23),
+    power_table((2.0, 0.13, 4), (1.0, 0.13, 8), decap=48),
+    power_table((2.0, 0.5, 32), (1.0, 0.13, 8), decap=48),
+    power_table((2.0, 0.5, 64), (1.0, 0.13, 8), (8, 8), decap=48),
 ]
 
 
@@ -393,6 +400,13 @@ def test_power_folds_a_large_header_into_a_square(tmp_path, table):
     assert max(cell.width, cell.height) / min(cell.width, cell.height) < 1.5
 
 
+@pytest.mark.parametrize("table", POWER_SIZES[-4:])
+def test_power_folds_the_decap_into_a_square(tmp_path, table):
+    _, _, cell = draw_power(tmp_path, table)
+    assert cell.decap_rows > 1
+    assert max(cell.width, cell.height) / min(cell.width, cell.height) < 1.5
+
+
 def test_power_ports_reach_an_edge(tmp_path):
     _, layout, cell = draw_power(tmp_path, POWER_SIZES[0])
     top, found = layout.top_cell(), {}
@@ -402,7 +416,37 @@ def test_power_ports_reach_an_edge(tmp_path):
             point = text.text_pos
             piece = shapes.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).bbox()
             found[text.text_string] = 0 in (piece.left, piece.bottom, piece.right - cell.width, piece.top - cell.height)
-    assert found == dict.fromkeys("SLEEP VDDA VRET VDD VSS".split(), True)
+    ports = "SLEEP VDDA VRET VDD VSS".split()
+    assert set(found) == {*ports, "HG", "CG"}
+    assert {port: found[port] for port in ports} == dict.fromkeys(ports, True)
+
+
+@pytest.mark.parametrize("table", [POWER_SIZES[0], POWER_SIZES[-1]])
+def test_power_inner_labels_sit_on_their_nets(tmp_path, table):
+    path, layout, cell = draw_power(tmp_path, table)
+    top = layout.top_cell()
+    # poly, cuts and metals only, so no device joins two nets
+    tracer = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    names = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
+    layers = {name: tracer.make_layer(layout.layer(*POWER.draw.LAYERS[name]), name) for name in names}
+    for name in names:
+        tracer.connect(layers[name])
+    for below, above in zip(names, names[1:]):
+        tracer.connect(layers[below], layers[above])
+    tracer.extract_netlist()
+
+    labelled = {}
+    for metal, pair in POWER.draw.TEXT.items():
+        for text in top.shapes(layout.layer(*pair)).each():
+            if text.text_string in ("HG", "CG"):
+                labelled[text.text_string] = tracer.probe_net(layers[metal], text.text_pos)
+    pins = [text.text_string for pair in POWER.draw.PIN.values() for text in top.shapes(layout.layer(*pair)).each()]
+    header = db.Point(cell.columns[0] + POWER.HALF + POWER.CONTACT_TO_GATE + cell.header.l // 2,
+                      cell.row_bottoms[0] + cell.header.w // 2)
+    clamp = db.Point(cell.clamp_stage.gate_x(0), cell.y_ntop - cell.clamp.w // 2)
+    assert labelled["HG"].cluster_id == tracer.probe_net(layers["GatPoly"], header).cluster_id
+    assert labelled["CG"].cluster_id == tracer.probe_net(layers["GatPoly"], clamp).cluster_id
+    assert "HG" not in pins and "CG" not in pins
 
 
 @pytest.mark.parametrize("change, named", [
@@ -413,6 +457,11 @@ def test_power_ports_reach_an_edge(tmp_path):
     ({"drive_p": {"w": 0.5, "l": 0.13, "fingers": 9}}, "power.drive_p"),
     ({"delay_n": {"w": 0.15, "l": 0.2}}, "power.delay_p: l must equal delay_n's"),
     ({"gate_n": {"w": 0.155, "l": 0.13}}, "power.gate_n"),
+    ({"decap": {"w": 2.0, "l": 2.0, "fingers": 3}}, "power.decap: 3 fingers; the layout draws 4 to 48"),
+    ({"decap": {"w": 2.0, "l": 2.0, "fingers": 50}}, "power.decap: 50 fingers"),
+    ({"decap": {"w": 1.5, "l": 2.0, "fingers": 20}}, "power.decap: w = 1.5 um is outside"),
+    ({"decap": {"w": 2.005, "l": 2.0, "fingers": 20}}, "power.decap: w = 2.005 um is outside"),
+    ({"decap": {"w": 2.0, "l": 0.5, "fingers": 20}}, "power.decap: l = 0.5 um is outside"),
 ])
 def test_power_refuses_what_it_cannot_draw(change, named):
     table = sizes.load(sizes.SIZES)

@@ -6,7 +6,7 @@ SHERD sizes SRAM for duty-cycled sensor nodes in IHP SG13G2. The memory spends m
 |---|---|
 | `sherd_bitcell` | sized by `sherd size cell`, schematic, thin-cell layout and benches (data-retention voltage included) built, signed off on the netlist extracted with R and C |
 | `sherd_precharge`, `sherd_write_driver`, `sherd_sense`, `sherd_row_driver` | sized by `sherd size periphery`, schematic, layout on the bitcell's pitch and function benches, signed off on the netlist extracted with R and C |
-| `sherd_power` | header, clamp, decap and break-before-make driver, sized by `sherd size power`, schematic, layout (header folded into rows) and the `power` bench, signed off on the netlist extracted with R and C |
+| `sherd_power` | header, clamp, decap and break-before-make driver, sized by `sherd size power`, schematic, layout (header and decap folded into rows) and the `power` bench, signed off on the netlist extracted with R and C |
 | `sherd_sram8x8` | not built yet (see `signoff/pending`) |
 | EKV device fit | sweeps at every corner, fit, gm/ID check and output-family check built, run in `make test`; the short-channel current misses its 10 % bar at 26 of 531 cold-corner fits (see `signoff/pending`) |
 | cell sizing | EKV cell model, grid search and bench confirmation built, run in `make test` |
