@@ -1,5 +1,6 @@
 import re
 import shutil
+from collections import Counter
 import subprocess
 import sys
 from pathlib import Path
@@ -71,3 +72,36 @@ def test_fault_patch_reaches_netlist_and_gds(tmp_path, fault, devices, width):
     assert {name: w for name, w in faulted.items() if name not in devices} == {name: w for name, w in clean.items() if name not in devices}
     assert gate_widths(gds) == sorted(faulted.values())
     assert gate_widths(gds).count(width) >= 2
+
+
+def power_views(root):
+    table = root / "design" / "sizes.toml"
+    text = netlist.write(root / "build" / "netlists", table, cells=["sherd_power"])[0].read_text()
+    gds = root / "build" / "gds" / "sherd_power.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    subprocess.run([sys.executable, str(ROOT / "layout" / "power.py"), "--sizes", str(table), "--out", str(gds)],
+                   check=True, capture_output=True, text=True)
+    return text, gds
+
+
+def header_fingers(text):
+    """(total width, finger count) of the header in a netlist."""
+    match = re.search(r"(?m)^XHEADER .* w=([\d.]+)u .* ng=(\d+)", text)
+    return float(match.group(1)), int(match.group(2))
+
+
+# The halved header keeps its finger count and draws each finger at half the width.
+def test_header_fault_reaches_netlist_and_gds(tmp_path):
+    shutil.copytree(ROOT / "design", tmp_path / "design")
+    clean_text, clean_gds = power_views(tmp_path)
+    clean = Counter(gate_widths(clean_gds))
+    subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(ROOT / "tests" / "faults" / "header_w_halved.patch")],
+                   cwd=tmp_path, check=True, capture_output=True)
+    text, gds = power_views(tmp_path)
+    (width, fingers), (clean_width, clean_fingers) = header_fingers(text), header_fingers(clean_text)
+    assert fingers == clean_fingers and width == pytest.approx(clean_width / 2)
+    finger = width / fingers
+    # the faulted GDS trades the header's fingers for ones of half the width, and nothing else
+    faulted = Counter(gate_widths(gds))
+    assert faulted - clean == Counter({finger: fingers})
+    assert clean - faulted == Counter({2 * finger: fingers})
