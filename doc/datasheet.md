@@ -255,6 +255,55 @@ With the Eq. 1 current the rise time was 0.170 ns, 24 % fast and outside the gua
 
 Each bench is checked in `tests/test_periphery_benches.py` on its drawn cells at tt and on stand-ins with known answers. A 10 kOhm switch onto eight 1 fF cells restores in RC ln(1.2 / 0.02), an ideal inverter trips at half the supply and reads a 0 from a 0.6 V rail, and an RC word-line driver falls in RC ln 5 plus the stand-in NAND's delay. A sense that ignores SLEEP, a decode that ignores A0 and a held cell that starts wrong each show up in their figure, and a precharge that never restores or a write driver that never writes leaves its figure unprinted, so the row fails.
 
+## sherd_power
+
+`sherd_power` joins the gated rail VDDA to VDD through a PMOS header in active mode and to VRET through an NMOS clamp in retention. A break-before-make driver on VDD derives both gates from SLEEP, and a MOS decap on VDDA carries the charge that the precharge draws after a write, so that the header stays small enough to leak less than the array at every hot corner. The cell is drawn by `layout/power.py` from `design/sizes.toml`: the logic and the clamp in two rows at the bottom, the header's fingers above them in one n-well on VDD, and the decap's fingers above that, each folded into rows that share their ties and gate bars. It is 18.27 um x 17.575 um (321.1 um²), and it carries its own substrate and n-well ties.
+
+| Port | Layer | Function |
+|---|---|---|
+| SLEEP | Metal2, to the bottom edge | 1 turns the header off, then the clamp on; 0 turns the clamp off, then the header on (VDD domain) |
+| VDDA | Metal3 straps, to the top edge | gated array rail |
+| VRET | Metal2 bar, to the right edge | retention supply |
+| VDD | Metal3 straps, to the top edge | supply of the driver, the header's source and its n-well |
+| VSS | Metal3 rail along the bottom edge | ground and substrate |
+
+| Device | Fingers x W/L (um) | What set it |
+|---|---|---|
+| HEADER | 4 x 2/0.13 | `sherd size power` (EKV): the droop within 50 mV less the guard band at tt, ss_cold, ss_hot and ff_hot, 38.1 mV worst at ff_hot, and a leakage at VDD = 1.32 V below the array's current at every hot corner, 0.747 of it at sf_hot (ngspice, channel and junction) |
+| DECAP | 20 x 2/2 | `sherd size power`: the fewest fingers with which some header meets both bounds; 0.975 pF near VDD (ngspice) |
+| CLAMP | 8 x 1/0.13 | `sherd size power` (EKV with Eq. 3): settling to VRET + 5 mV at ss_cold with VDD at 1.08 V in 116 ns, within 150 ns less the guard band; six fingers take 154 ns |
+| DRIVE_N, DRIVE_P | 1 x 0.5/0.13 each | `sherd size power` (EKV): the header's gate through 90 % or 10 % of VDD within 0.5 ns less the guard band, 0.195 ns worst |
+| NOR, NAND and GATE devices | 0.3/0.13 | by hand: they drive one gate each |
+| DELAY_N0 to N3, DELAY_P0 to P3 | 0.15/1 | by hand: two inverters of L = 1 um in each feedback path give a break-before-make gap of 0.4 ns or more on the schematic; at L = 0.13 um the gap was 0.08 ns at ss_cold |
+
+The driver makes HG = SLEEP or CD and CG = SLEEP and HD, where HD and CD are HG and CG through two delay inverters. The sizing's section of `doc/sizing.md` gives every figure, the loads it was sized on (measured in ngspice on the schematic array) and the next smaller choice of each part. `doc/power_study.md` checks the sizes on the schematic array at the nine corners, with the power-up case and the rejected diode-stack rival.
+
+The `power` bench drives SLEEP up at 5 ns and down at 405 ns on a bench rail of 0.14 pF, the schematic array's capacitance, and from 300 ns a sink of 0.4 uA, above the array's largest current at VRET (316 nA at ff_hot). The figures after extraction come from `signoff run signoff/sherd.toml --only drc,lvs,pex,spec` at commit 8c8f18d (2026-12-24); DRC, LVS and extraction with R and C passed.
+
+| Row | Limit | Worst | Corner | Best |
+|---|---|---|---|---|
+| `power_gap`: HG above 90 % of VDD to CG above 10 %, and CG below 10 % to HG below 90 %, the shorter | at least 0.1 ns | 0.726 ns | ff_cold | 1.63 ns (ss_hot) |
+| `power_settle`: rail to VRET + 5 mV after SLEEP rises, VDD at 1.08 V | at most 150 ns | 128.8 ns | ss_cold | |
+| `power_drop`: rail below VRET with 0.4 uA drawn | at most 10 mV | 0.383 mV | ss_cold | 0.113 mV (ff_hot) |
+
+The bench also prints the rail's wake to VDD - 50 mV without reads: 2.37 ns (ff_cold) to 4.49 ns (ss_hot), and 4.13 ns at ss_cold with VDD at 1.08 V. The sequencer's dwell in retention is twice the slowest settling rounded up to whole cycles, 260 ns.
+
+VRET must take the rail's charge at each entry into retention, about 0.8 pC to 0.9 pC with the decap: at least 40 pF of decoupling on VRET for a rise of at most 20 mV, or a regulator that can sink current (design review P10-3). The decap's gate leakage at 0.5 V, about 0.4 nA at tt, is as large as the 64 cells' own (design review P10-2).
+
+### Checks of the power sizing and the bench
+
+| Figure | Model | Second method | Where |
+|---|---|---|---|
+| Droop at tt, ss_cold, ss_hot, ff_hot | EKV: 33.0, 33.1, 33.8, 38.1 mV | ngspice through the kit's header: 39.2, 37.1, 39.2, 38.6 mV | `doc/power_study.md` |
+| Settling at ss_cold, 1.08 V | EKV: 116 ns on 1.1 pF | ngspice, schematic array: 120.6 ns | `doc/power_study.md` |
+| Header leakage, 2/0.13 finger at sf_hot, 1.32 V | EKV channel current | ngspice: within 20 % of it, and not more than 5 % below it | `tests/test_array.py` |
+| Decap capacitance near VDD | charge over the ramps | the device's own cgg at 1.175 V, within 10 % | `tests/test_array.py` |
+| C_rail | charge over the ramps | stand-in cells of known capacitance, within 1 % | `tests/test_array.py` |
+| Droop integral | exponential steps | a resistor header by hand: I R and I R (1 - exp(-T / RC)) | `tests/test_switches.py` |
+| Bench gap, settling and drop | `benches/power.sp` | a stand-in of RC-delayed gates and switches, by hand, within 3 % | `tests/test_periphery_benches.py` |
+
+The EKV droop is 1 % to 16 % below ngspice's, most at tt, where the guard band of 15 % only just covers it.
+
 ## Cell sizing
 
 `sherd size cell` scores every candidate of `design/search.toml` (1296 of them: PD 0.15 um to 0.4 um wide, AX 0.15 um to 0.3 um, PU 0.15 um and 0.2 um, each at L = 0.13, 0.15 and 0.2 um) with a Python model of the cell at all nine corners. Each storage node is solved by bisection on its current balance, with the short-channel drain current of the fit (below) and Eq. 3 raising the access device's threshold with its body. The butterflies go through the same SNM code as the benches, the write margin is the lowest bitline that still holds Q at 1, and the leakage adds up the swept hold currents of the six devices. A candidate must meet every bitcell row at its worst corner with a 15 % guard band (read SNM 115 mV, write margin 230 mV, hold SNM 57.5 mV, leakage 0.85 nA). Of those, the lowest leakage wins, with leakages within 1 % taken as equal and then the smaller drawn area winning. The mismatch and stretch rows are left to the sign-off.

@@ -74,7 +74,7 @@ The current into VDD stays below 8 nA in every case, and it is the same whatever
 | ss_cold | 1.08 | 120.6 | 500.0 | 2.62 |
 | ss_cold | 1.32 | 5.3 | 500.0 | 1.87 |
 
-The clamp's source at VRET raises its threshold, so at ss_cold and 1.08 V its gate has almost no overdrive left and the settling takes 120.6 ns, against 14.1 ns at 1.2 V (design review R3-4). The sizing's EKV figure for the same case is 116 ns on 1.1 pF. With a factor of two in time, the sequencer's dwell is 250 ns, 25 cycles of 10 ns. The macro's rail will add the wiring's capacitance, so the macro bench checks the dwell again with `rail_retention`.
+The clamp's source at VRET raises its threshold, so at ss_cold and 1.08 V its gate has almost no overdrive left and the settling takes 120.6 ns, against 14.1 ns at 1.2 V (design review R3-4). The sizing's EKV figure for the same case is 116 ns on 1.1 pF. After extraction, the `power` bench gives 128.8 ns for the same case on a bench rail of 0.14 pF (row `power_settle`; `signoff run signoff/sherd.toml --only drc,lvs,pex,spec` at commit 8c8f18d, 2026-12-24), the slowest figure. With a factor of two in time, the sequencer's dwell is 260 ns, 26 cycles of 10 ns. The macro's rail will add the wiring's capacitance, so the macro bench checks the dwell again with `rail_retention`.
 
 The rail reaches VDD - 50 mV 1.5 ns to 2.7 ns after SLEEP falls, without reads. The wake row's limit is 100 ns.
 

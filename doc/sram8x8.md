@@ -74,7 +74,7 @@ SLEEP changes only at the start of a cycle, as ADDR, DIN and WE do, because a SL
 
 The driver makes HG (the header's gate) as SLEEP or CD, and CG (the clamp's gate) as SLEEP and HD, where HD and CD are HG and CG through two inverters of 0.15/1 um each. The clamp therefore turns on only after the header's gate is up, and the header only after the clamp's gate is down; the `power` bench measures the gap between the two (at least 0.1 ns, row `power_gap`). Because every gate sits on VDD, the clamp is off without VDD, and VRET cannot reach VDD at power-up (design review DR-7).
 
-The sequencer's dwell in retention is 250 ns: twice the clamp's settling to VRET + 5 mV at ss_cold with VDD at 1.08 V, 120.6 ns on the schematic array (`doc/power_study.md`). Each entry sends the rail's charge, about 0.8 pC to 0.9 pC, into VRET, which must take it (design review P10-3).
+The sequencer's dwell in retention is 260 ns: twice the clamp's slowest settling to VRET + 5 mV, at ss_cold with VDD at 1.08 V, rounded up to whole cycles. That is 128.8 ns on the extracted cell with a bench rail of 0.14 pF (row `power_settle`), and 120.6 ns on the schematic array (`doc/power_study.md`). Each entry sends the rail's charge, about 0.8 pC to 0.9 pC, into VRET, which must take it (design review P10-3).
 
 ## Retention
 
