@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sherd import array, corners, power, size, sizes, spice, switches, wrdata  # noqa: E402
+from sherd import array, corners, power, size, sizes, spice, switches  # noqa: E402
 
 # Rival: two diode-connected NMOS in series from VDD to VDDA, each of this size in um
 DIODE = (1.0, 0.13)
@@ -38,13 +38,7 @@ def without_sleep(controls):
 
 
 def run(folder, text, output=None, names=None):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "study.sp").write_text(text)
-    stdout, _ = spice.run(folder, "study.sp")
-    if output:
-        return wrdata.read(folder / output, names, spice.SpiceError)
-    return stdout
+    return array.run_deck(folder, "study.sp", text, output, names)
 
 
 # The rail in retention: the array and the power cell each on a held rail, summed at VRET

@@ -216,11 +216,14 @@ wrdata ramp.txt v(vdda) drawn
 """
 
 
-def _run(folder, name, text, output, columns):
+def run_deck(folder, name, text, output=None, columns=None):
+    """Writes and runs a deck in `folder`: ngspice's stdout, or with `output` the table of `columns` it wrote."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(text)
-    spice.run(folder, name)
+    stdout, _ = spice.run(folder, name)
+    if output is None:
+        return stdout
     table = wrdata.read(folder / output, columns, ArrayError)
     if len(table) < MIN_POINTS:
         raise ArrayError(f"{folder / output}: {len(table)} rows, fewer than {MIN_POINTS}")
@@ -229,7 +232,7 @@ def _run(folder, name, text, output, columns):
 
 def retention(corner, netlists, work, vdd):
     """(current drawn from VDDA at VRET, current drawn from VDD there), in A, with VDD at `vdd`."""
-    table = _run(work, "retention.sp", retention_deck(corner, netlists, vdd), "rail.txt",
+    table = run_deck(work, "retention.sp", retention_deck(corner, netlists, vdd), "rail.txt",
                  ("rail", "held", "supply") + split_names())
     return retention_figures(table, corner.vret, f"{work}: retention at {corner.name}")
 
@@ -249,7 +252,7 @@ def retention_figures(table, vret, where):
 def load_cycles(corner, netlists, work, vdd, step=1e-11):
     """(time s, current A) drawn from a rail held at `vdd` over the load cycles after the first, on a uniform
     time step from the start of the second cycle."""
-    table = _run(work, "cycles.sp", cycles_deck(corner, netlists, vdd), "load.txt", ("time", "drawn"))
+    table = run_deck(work, "cycles.sp", cycles_deck(corner, netlists, vdd), "load.txt", ("time", "drawn"))
     start, stop = CYCLE_NS * 1e-9, len(CYCLES) * CYCLE_NS * 1e-9
     if table[-1, 0] < stop * (1 - 1e-6):
         raise ArrayError(f"{work}: the load trace ends at {table[-1, 0]:g} s, before {stop:g} s")
@@ -281,7 +284,7 @@ def charge_per_volt(time, rail, current, start, stop):
 def rail_capacitance(corner, netlists, work, vdd):
     """C_rail (F): the mean of the charge per volt over the ramp up and over the ramp down. The array's leakage
     adds to one and takes from the other, so the mean leaves it out."""
-    table = _run(work, "ramp.sp", ramp_deck(corner, netlists, vdd), "ramp.txt", ("time", "rail", "drawn"))
+    table = run_deck(work, "ramp.sp", ramp_deck(corner, netlists, vdd), "ramp.txt", ("time", "rail", "drawn"))
     time, rail, current = table[:, 0], table[:, 1], table[:, 2]
     up = charge_per_volt(time, rail, current, 0.0, RAMP_NS * 1e-9)
     top = (RAMP_NS + HOLD_NS) * 1e-9

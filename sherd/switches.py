@@ -223,9 +223,7 @@ def printed(stdout, names, where):
 
 def units(corner, header_w, lengths, decap, work):
     folder = Path(work) / f"units_{corner.name}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "units.sp").write_text(device_deck(corner, header_w, lengths, decap))
-    stdout, _ = spice.run(folder, "units.sp")
+    stdout = array.run_deck(folder, "units.sp", device_deck(corner, header_w, lengths, decap))
     names = [f"leak{index}" for index in range(len(lengths))] + [f"gate{index}" for index in range(len(lengths))]
     values = printed(stdout, names + ["decap_leak", "decap_swing", "decap_top"], folder / "units.sp")
     unit = Unit(leak={l: values[f"leak{index}"] for index, l in enumerate(lengths)},
