@@ -331,7 +331,7 @@ def smallest(part, options, checks):
     return None, refused
 
 
-def choose(grid, fits, corner_list, table, measured, droop_names, droop_bound):
+def choose(grid, fits, corner_list, measured, droop_names, droop_bound):
     """Header and decap, clamp and the header's gate driver, each the smallest of its grid that meets its bounds."""
     limit = 1 + GUARD
     by_name = {corner.name: corner for corner in corner_list}
@@ -517,7 +517,7 @@ def size_power(fits_path, limits, search, sizes_path, netlists, work, jobs=1):
         raise SwitchError(f"{limits}: no hot corner, at which the header's leakage is bounded")
     fits = power.load_fits(fits_path, corner_list)
     measured = measure(netlists, corner_list, row.corners, hot, grid, work, jobs)
-    choices = choose(grid, fits, corner_list, table, measured, row.corners, row.max)
+    choices = choose(grid, fits, corner_list, measured, row.corners, row.max)
     return table, choices, measured, row.corners
 
 
