@@ -14,11 +14,14 @@ LAYOUT_sherd_power := layout/power.py
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SWEEP_SOURCES := design/sizes.toml design/search.toml signoff/sherd.limits.toml sherd/sweep.py sherd/spice.py sherd/corners.py sherd/sizes.py sherd/periphery.py
 FIT_SOURCES := sherd/ekv.py sherd/fit.py
+SEQUENCER_RTL := rtl/sherd_sequencer.v
+SEQUENCER_TB := tb/sherd_sequencer_tb.v
+TB_OUT := build/tb
 
 # Runs a recipe line and prints its wall time, for the CI log.
 timed = @start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv views netlists layouts rules commit-netlists sweeps fit fit-check size extract size-periphery size-power confirm signoff test unit clean
+.PHONY: all venv views netlists layouts rules commit-netlists sweeps fit fit-check size extract size-periphery size-power confirm signoff tb test unit clean
 
 # Sizing first, then the views of the new sizes, their confirmation and the sign-off. The periphery is
 # sized on the loads of the drawn bitcell, so it follows the cell's views.
@@ -106,6 +109,14 @@ confirm: netlists
 signoff: views
 	signoff run signoff/sherd.toml
 
+# The sequencer's testbench in Icarus Verilog. It prints TB PASS, or a TB FAIL line for each failing check and
+# ends in $fatal. Older vvp releases exit 0 on $fatal, so the log must also end in TB PASS.
+tb:
+	@mkdir -p $(TB_OUT)
+	iverilog -g2012 -Wall -o $(TB_OUT)/sherd_sequencer_tb.vvp $(SEQUENCER_TB) $(SEQUENCER_RTL)
+	@vvp -n $(TB_OUT)/sherd_sequencer_tb.vvp > $(TB_OUT)/sherd_sequencer_tb.out; status=$$?; \
+	cat $(TB_OUT)/sherd_sequencer_tb.out; [ $$status -eq 0 ] && [ "$$(tail -n 1 $(TB_OUT)/sherd_sequencer_tb.out)" = "TB PASS" ]
+
 unit: $(VENV)/stamp
 	$(PY) -m pytest -q tests
 
@@ -114,6 +125,7 @@ test:
 	$(call timed,venv,$(MAKE) --no-print-directory venv)
 	$(call timed,views,$(MAKE) --no-print-directory views)
 	$(call timed,rules,$(MAKE) --no-print-directory rules)
+	$(call timed,sequencer testbench,$(MAKE) --no-print-directory tb)
 	$(call timed,unit tests,$(MAKE) --no-print-directory unit)
 	$(call timed,sweeps and fit,$(MAKE) --no-print-directory fit)
 	$(call timed,fit check,$(MAKE) --no-print-directory fit-check)

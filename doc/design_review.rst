@@ -84,7 +84,7 @@ These cases came from a second reading of the plan and the specification, withou
      - WLE falls on the same edge at which a synchronous sequencer changes ADDR, DIN and WE. If the new address reaches the row gates first, another word opens while the bitlines still carry the written data. Ascending writes hide the damage, so the bench passes.
      - high
      - The port table requires ADDR, DIN and WE to hold until every word line is low, with the time measured at the slowest corner, and the sequencer changes them only after that time. The bench also writes in a non-ascending order.
-     - ``tests/cases/r2_2_word_line_glitch.sp`` on the schematic bitcell (2026-12-23): with BL at 0 and BLB at 1.2 V, a word-line pulse of 20 ps between 20 ps edges flips the cell at tt, ff_hot, ff_cold and fs_hot, and 40 ps does at ss_cold and sf_cold. The row driver takes WLE in its last stage, and the hold time after WLE falls is 0.119 ns at ss_cold on a 0.6 V rail on the schematic and 0.222 ns after extraction (``row_driver`` bench, row ``row_hold``, in ``doc/sram8x8.md``). The sequencer that keeps to it is not built, so the case stands under ``sequencer:icarus`` in ``signoff/pending``. The non-ascending write order was dropped for the stray count of R3-5.
+     - ``tests/cases/r2_2_word_line_glitch.sp`` on the schematic bitcell (2026-12-23): with BL at 0 and BLB at 1.2 V, a word-line pulse of 20 ps between 20 ps edges flips the cell at tt, ff_hot, ff_cold and fs_hot, and 40 ps does at ss_cold and sf_cold. The row driver takes WLE in its last stage, and the hold time after WLE falls is 0.119 ns at ss_cold on a 0.6 V rail on the schematic and 0.222 ns after extraction (``row_driver`` bench, row ``row_hold``, in ``doc/sram8x8.md``). ``rtl/sherd_sequencer.v`` changes them only at the start of the next cycle, 2 ns after WLE falls, and its testbench (``make tb``) fails a change at any other time. The non-ascending write order was dropped for the stray count of R3-5.
 
 Review of the macro changes
 ---------------------------
@@ -154,7 +154,7 @@ The plan left open where retention forces the word lines and WE off and the prec
      - A SLEEP edge inside the WLE window truncates a write, and the plan gives SLEEP no timing rule.
      - low
      - SLEEP changes only at the start of a cycle, as ADDR, DIN and WE do.
-     - The cycle table of ``doc/sram8x8.md``. The sequencer that keeps to it is not built (``sequencer:icarus``).
+     - The cycle table of ``doc/sram8x8.md``, kept by ``rtl/sherd_sequencer.v``. Its testbench (``make tb``) fails a SLEEP edge anywhere but at a cycle's start.
    * - P9-4
      - The eight sense NORs leak 8.7 nA each from VDD in retention at ff_hot and 1.32 V, about 70 nA next to the array's 250 nA.
      - low

@@ -8,6 +8,7 @@ SHERD sizes SRAM for duty-cycled sensor nodes in IHP SG13G2. The memory spends m
 | `sherd_precharge`, `sherd_write_driver`, `sherd_sense`, `sherd_row_driver` | sized by `sherd size periphery`, schematic, layout on the bitcell's pitch and function benches, signed off on the netlist extracted with R and C |
 | `sherd_power` | header, clamp, decap and break-before-make driver, sized by `sherd size power`, schematic, layout (header and decap folded into rows) and the `power` bench, signed off on the netlist extracted with R and C |
 | `sherd_sram8x8` | not built yet (see `signoff/pending`) |
+| sequencer | `rtl/sherd_sequencer.v` and its Icarus Verilog testbench built, run in `make test` by `make tb`; the macro bench that runs it through Verilator is not built yet |
 | EKV device fit | sweeps at every corner, fit, gm/ID check and output-family check built, run in `make test`; the short-channel current misses its 10 % bar at 26 of 531 cold-corner fits (see `signoff/pending`) |
 | cell sizing | EKV cell model, grid search and bench confirmation built, run in `make test` |
 | periphery sizing | EKV currents on the loads of the extracted bitcell, run in `make test` |
@@ -25,14 +26,14 @@ The project needs the `signoff` command, which judges what the project has built
 | LVS and extraction | Magic and Netgen |
 | Benches | ngspice with the kit's PSP models |
 
-Beside those it needs Python 3.11 or newer, GNU make and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are pinned in `requirements.txt` and installed into `.venv` by make.
+Beside those it needs Python 3.11 or newer, GNU make, Icarus Verilog and Verilator (for the sequencer) and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are pinned in `requirements.txt` and installed into `.venv` by make.
 
 ## Commands
 
     make         # fit and check the device model, size the cell, the periphery and the power switches, build every view, confirm the sizes and sign off
-    make test    # every layout and netlist built from source, our own rule checks, unit tests, the device fit and its check, the sizing and its confirmation, then `signoff run signoff/sherd.toml`
+    make test    # every layout and netlist built from source, our own rule checks, the sequencer's testbench, unit tests, the device fit and its check, the sizing and its confirmation, then `signoff run signoff/sherd.toml`
 
-Both create the virtual environment on a fresh machine. `make views` builds only the netlists and layouts from `design/sizes.toml`, which is what a planted size fault uses. `make rules` runs our own LU.b and wide-metal spacing measurement (`rules/check.py`) on the layout of every cell that `make layouts` draws. `make` also copies the fresh netlists, sizes, sizing reports and confirmation into `netlists/`, `design/` and `doc/`, where they are committed. `make test` leaves those alone and writes its own under build/, and the sign-off's rebuilt check compares the two.
+Both create the virtual environment on a fresh machine. `make tb` builds the sequencer's testbench with Icarus Verilog and runs it. It prints `TB PASS`, or a `TB FAIL` line for each check that fails and exits with an error. `make views` builds only the netlists and layouts from `design/sizes.toml`, which is what a planted size fault uses. `make rules` runs our own LU.b and wide-metal spacing measurement (`rules/check.py`) on the layout of every cell that `make layouts` draws. `make` also copies the fresh netlists, sizes, sizing reports and confirmation into `netlists/`, `design/` and `doc/`, where they are committed. `make test` leaves those alone and writes its own under build/, and the sign-off's rebuilt check compares the two.
 
 The EKV fit has three steps, which `make fit-check` runs in order.
 
@@ -77,6 +78,7 @@ The wake of the gated rail is predicted from the fit before the macro exists. By
 | `layout/` | klayout.db scripts, one per cell, and the shared drawing module |
 | `rules/` | our own LU.b and wide-metal spacing check, in KLayout Python |
 | `benches/` | ngspice decks and their post-processing |
+| `rtl/`, `tb/` | the sequencer and its testbench |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | unit tests, the inputs we wrote (`cases/`) and planted faults (`faults/`) |
+| `tests/` | unit tests, the inputs we wrote (`cases/`, with the sequencer's planted bugs in `cases/sequencer/`) and planted faults (`faults/`) |
 | `doc/` | datasheet, sizing reports, confirmation, the header study and its script, the plot scripts of the cell's curves, and the design review |

@@ -1,4 +1,4 @@
-# sherd_sram8x8 (periphery and power cells built, macro not built yet)
+# sherd_sram8x8 (periphery, power cells and sequencer built, macro not built yet)
 
 `sherd_sram8x8` holds 8 words of 8 bits, one word to a row of bitcells. The array and its periphery (row drivers, precharge, write drivers and sense) sit on a gated rail VDDA, so every word line and bitline swings to the same voltage as the cells. Only the power control, with the input gating described below, and the output isolation stay on VDD. In retention VDDA is held near VRET by an NMOS clamp, and in active mode a PMOS header ties it to VDD. The macro has no clock, and a sequencer outside it drives the phases of a 10 ns cycle.
 
@@ -81,3 +81,26 @@ The sequencer's dwell in retention is 260 ns: twice the clamp's slowest settling
 In retention the gating holds PRE_N at 0, WLE_N at VDD, WRITE at 0 and every address literal and DIN_G at 0. The precharge therefore stays on and the bitlines follow VDDA, the word lines stay at 0, the decoders and write drivers sit still, and the sense's NOR holds DOUT at 0. The macro bench never forces a bitline. A bench device that pulled the bitlines to VSS during the dwell would short VDDA through the precharge (design review R3-1).
 
 The precharge stays on because floating bitlines leak towards VSS over a long sleep, and the first word line after wake would then open a cell onto bitlines near 0 V. On the lone bitcell (schematic), a 5 ns word line at 1.2 V onto both bitlines held at 0.35 V or below loses a stored 1 at fs_hot, and at 0.4 V it keeps it at all five corner types run. With the precharge on, the bitlines sit at VDDA and rise with it in the wake.
+
+## Sequencer
+
+In the macro bench, `rtl/sherd_sequencer.v` drives the macro's inputs. It runs from a 1 ns clock and counts ten clocks to a cycle, and every output comes from a flop, so each edge of the cycle table falls on a clock edge. PCH_N is low from 0 ns to 4 ns and WLE is high from 5 ns to 8 ns, and ADDR, DIN, WE and SLEEP change only at the start of a cycle.
+
+We first write the checkerboard into words 0 to 7 in order, 0x55 into the even words and 0xAA into the odd ones. SLEEP is then held at 1 for the dwell, and as soon as it falls the words are read back three times, 24 read cycles without a pause. The whole sequence runs again with the inverse pattern (0xAA into the even words), and then done rises. A sequence takes 58 cycles, 8 writes, 26 in the dwell and 24 reads.
+
+No cycle of the dwell raises WLE or WE. PCH_N stays low through it, which is where the input gating holds the precharge anyway, and ADDR and DIN rest at 0. The dwell is the parameter DWELL_CYCLES, 26 cycles for the 260 ns given under Power control. Until rst_n rises the outputs stay idle (SLEEP 0, WLE 0, WE 0 and PCH_N 1), and the first cycle starts at the next clock edge. They return to the same state once done is 1.
+
+Beside the macro's inputs, the sequencer gives the bench's post-processing what it needs to read each cycle without working out the sequence again.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 1 ns clock from the bench |
+| rst_n | input | 0 holds the outputs idle |
+| SLEEP, ADDR[2:0], PCH_N, WLE, WE, DIN[7:0] | output | to the macro |
+| sample | output | high from 8 ns to 9 ns of every read cycle, so its rising edge is the sampling edge of DOUT |
+| inverse | output | 0 in the first sequence, 1 in the second, which writes the inverse pattern |
+| pass[1:0] | output | the read pass, 0 to 2, in a read cycle |
+| expected[7:0] | output | the word that DOUT must carry at the sampling edge of a read cycle |
+| done | output | 1 once the last read of the second sequence has finished |
+
+The testbench `tb/sherd_sequencer_tb.v` checks the sequencer from its outputs alone. It times every edge against the cycle table, samples every output halfway between clock edges, and reads the order of writes, dwell and reads back from a record of each cycle. It prints `TB PASS`, or a `TB FAIL` line with the first cycle at which each check failed, and then exits with an error. `make tb` builds and runs it in Icarus Verilog, and `make test` runs it before the unit tests. `tests/test_sequencer.py` plants a bug just past each bound of the table and of the sequence, with patches in `tests/cases/sequencer/`, and checks that the testbench names it. The macro bench will build the same RTL with Verilator, so the RTL is kept to plain Verilog-2005 that also passes `verilator --lint-only -Wall`.
