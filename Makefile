@@ -11,7 +11,7 @@ LAYOUT_sherd_sense := layout/sense.py
 LAYOUT_sherd_row_driver := layout/row_driver.py
 LAYOUT_sherd_power := layout/power.py
 
-NETLISTS := $(CELLS:%=build/netlists/%.spice)
+NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/sherd_sram8x8.spice
 SWEEP_SOURCES := design/sizes.toml design/search.toml signoff/sherd.limits.toml sherd/sweep.py sherd/spice.py sherd/corners.py sherd/sizes.py sherd/periphery.py
 FIT_SOURCES := sherd/ekv.py sherd/fit.py
 SEQUENCER_RTL := rtl/sherd_sequencer.v

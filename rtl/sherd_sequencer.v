@@ -95,7 +95,8 @@ module sherd_sequencer #(
             inverse <= 1'b0;
             SLEEP <= 1'b0;
             ADDR <= 3'd0;
-            PCH_N <= 1'b1;
+            // idle with the precharge on, so the bitlines sit at VDDA before the first cycle
+            PCH_N <= 1'b0;
             WLE <= 1'b0;
             WE <= 1'b0;
             DIN <= 8'd0;
@@ -112,15 +113,15 @@ module sherd_sequencer #(
                     inverse <= next_inverse;
                     SLEEP <= next_stage == DWELL;
                     ADDR <= next_access ? next_count[2:0] : 3'd0;
-                    PCH_N <= next_stage == FINISHED;
+                    PCH_N <= 1'b0;
                     WE <= next_stage == WRITE;
                     DIN <= next_stage == WRITE ? next_pattern : 8'd0;
                     pass <= next_stage == READ ? next_count[4:3] : 2'd0;
                     expected <= next_stage == READ ? next_pattern : 8'd0;
                     done <= next_stage == FINISHED;
                 end
-                // PCH_N stays low through the dwell, where the macro forces the precharge on anyway.
-                4'd4: PCH_N <= stage != DWELL;
+                // PCH_N stays low through the dwell, where the macro forces the precharge on anyway, and once done.
+                4'd4: PCH_N <= stage != DWELL && stage != FINISHED;
                 4'd5: WLE <= access;
                 4'd8: begin
                     WLE <= 1'b0;

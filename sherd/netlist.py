@@ -91,6 +91,80 @@ CELLS = {
 }
 
 
+# The macro's input gating on VDD: every control that reaches VDDA is forced to its retention level by SLEEP
+# (design review P9-1). PRE_N = PCH_N and not SLEEP (precharge on in retention), WLE_N = not (WLE and not
+# SLEEP), WRITE = WE and WLE and not SLEEP, AT = ADDR and not SLEEP, AN = not ADDR and not SLEEP, DING = DIN
+# and not SLEEP.
+
+def _inv(name, out, a):
+    return [(f"{name}_N", out, a, "VSS", "VSS", "inv_n"), (f"{name}_P", out, a, "VDD", "VDD", "inv_p")]
+
+
+def _nand(name, out, inputs):
+    chain = [out] + [f"{name}_S{index}" for index in range(1, len(inputs))] + ["VSS"]
+    devices = [(f"{name}_N{index}", chain[index], a, chain[index + 1], "VSS", "nand_n") for index, a in enumerate(inputs)]
+    return devices + [(f"{name}_P{index}", out, a, "VDD", "VDD", "nand_p") for index, a in enumerate(inputs)]
+
+
+def _nor(name, out, a, b):
+    return [(f"{name}_N0", out, a, "VSS", "VSS", "nor_n"), (f"{name}_N1", out, b, "VSS", "VSS", "nor_n"),
+            (f"{name}_P0", f"{name}_S", a, "VDD", "VDD", "nor_p"), (f"{name}_P1", out, b, f"{name}_S", "VDD", "nor_p")]
+
+
+def _and(name, out, inputs):
+    return _nand(f"{name}_NAND", f"{name}_B", inputs) + _inv(f"{name}_INV", out, f"{name}_B")
+
+
+ADDRESS_BITS, WORD_BITS, WORDS = 3, 8, 8
+
+
+def gating_devices():
+    devices = _inv("AWAKE", "SN", "SLEEP")
+    devices += _and("PRE", "PRE_N", ["PCH_N", "SN"])
+    devices += _nand("WLE", "WLE_N", ["WLE", "SN"])
+    devices += _and("WRITE", "WRITE", ["WE", "WLE", "SN"])
+    for bit in range(ADDRESS_BITS):
+        devices += _and(f"AT{bit}", f"AT{bit}", [f"ADDR{bit}", "SN"])
+        devices += _nor(f"AN{bit}", f"AN{bit}", f"ADDR{bit}", "SLEEP")
+    for bit in range(WORD_BITS):
+        devices += _and(f"DING{bit}", f"DING{bit}", [f"DIN{bit}", "SN"])
+    return devices
+
+
+def _names(stem, count):
+    return " ".join(f"{stem}{index}" for index in range(count))
+
+
+CELLS["sherd_gating"] = (
+    f"SLEEP PCH_N WLE WE {_names('ADDR', ADDRESS_BITS)} {_names('DIN', WORD_BITS)} PRE_N WLE_N WRITE "
+    f"{_names('AT', ADDRESS_BITS)} {_names('AN', ADDRESS_BITS)} {_names('DING', WORD_BITS)} VDD VSS",
+    "gating", gating_devices())
+
+# The macro's ports, as the architecture's port table gives them, buses bit by bit
+MACRO = "sherd_sram8x8"
+MACRO_PORTS = (f"VDD VRET VSS SLEEP {_names('ADDR', ADDRESS_BITS)} PCH_N WLE WE {_names('DIN', WORD_BITS)} "
+               f"{_names('DOUT', WORD_BITS)}")
+
+
+def macro():
+    """The 8x8 macro from the cells: the gating and the power cell on VDD, and the array with its periphery on VDDA.
+    Word r is row r; its row driver takes address bit i as AT_i where bit i of r is 1 and as AN_i where it is 0."""
+    lines = [f".subckt {MACRO} {MACRO_PORTS}",
+             f"XGATING SLEEP PCH_N WLE WE {_names('ADDR', ADDRESS_BITS)} {_names('DIN', WORD_BITS)} PRE_N WLE_N WRITE "
+             f"{_names('AT', ADDRESS_BITS)} {_names('AN', ADDRESS_BITS)} {_names('DING', WORD_BITS)} VDD VSS sherd_gating",
+             "XPOWER SLEEP VDDA VRET VDD VSS sherd_power"]
+    for row in range(WORDS):
+        literals = " ".join(f"AT{bit}" if (row >> bit) & 1 else f"AN{bit}" for bit in range(ADDRESS_BITS))
+        lines.append(f"XROW{row} {literals} WLE_N WL{row} VDDA VSS sherd_row_driver")
+        lines += [f"XCELL{row}_{column} BL{column} BLB{column} WL{row} VDDA VSS sherd_bitcell" for column in range(WORD_BITS)]
+    for column in range(WORD_BITS):
+        lines += [f"XPRE{column} BL{column} BLB{column} PRE_N VDDA VSS sherd_precharge",
+                  f"XWRITE{column} BL{column} BLB{column} DING{column} WRITE VDDA VSS sherd_write_driver",
+                  f"XSENSE{column} BL{column} DOUT{column} SLEEP VDDA VDD VSS sherd_sense"]
+    lines.append(f".ends {MACRO}")
+    return "\n".join(lines) + "\n"
+
+
 def subckt(name, table):
     """The .subckt of one cell at the sizes of `table`."""
     ports, block, devices = CELLS[name]
@@ -101,14 +175,23 @@ def subckt(name, table):
     return "\n".join(lines) + "\n"
 
 
+# Cells whose netlist sits inside the macro's file only, not in a file of its own
+INNER = ("sherd_gating",)
+
+
+def macro_text(table):
+    """The macro's file: every cell's subcircuit, then the macro's, so that it stands alone."""
+    return HEADER + "".join(subckt(name, table) for name in CELLS) + macro()
+
+
 def write(folder=NETLISTS, sizes_path=sizes.SIZES, cells=None):
-    """Writes the netlist of each cell named (every cell for None), in the order of CELLS."""
+    """Writes the netlist of each cell named (every cell and the macro for None), in the order of CELLS."""
     table = sizes.load(sizes_path)
-    names = list(CELLS) if cells is None else list(cells)
-    unknown = [name for name in names if name not in CELLS]
+    names = [name for name in CELLS if name not in INNER] + [MACRO] if cells is None else list(cells)
+    unknown = [name for name in names if name not in CELLS and name != MACRO]
     if unknown:
         raise sizes.SizesError(f"netlist: no such cell {', '.join(unknown)}")
-    texts = {name: HEADER + subckt(name, table) for name in names}
+    texts = {name: macro_text(table) if name == MACRO else HEADER + subckt(name, table) for name in names}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []

@@ -17,6 +17,7 @@ MODELS = {
     "row_driver": {"decode_n": NMOS, "decode_p": PMOS, "drive_n": NMOS, "drive_p": PMOS},
     "power": {"header": PMOS, "clamp": NMOS, "decap": NMOS, "drive_n": NMOS, "drive_p": PMOS, "gate_n": NMOS, "gate_p": PMOS,
               "delay_n": NMOS, "delay_p": PMOS},
+    "gating": {"inv_n": NMOS, "inv_p": PMOS, "nand_n": NMOS, "nand_p": PMOS, "nor_n": NMOS, "nor_p": PMOS},
 }
 
 

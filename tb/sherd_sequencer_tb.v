@@ -140,7 +140,7 @@ module sherd_sequencer_tb;
         tick = (now - FIRST_PS) % CYCLE_PS / NS;
 
         if (now > NS && now < FIRST_PS) begin
-            if (SLEEP !== 1'b0 || WLE !== 1'b0 || WE !== 1'b0 || PCH_N !== 1'b1 || sample !== 1'b0 || done !== 1'b0) begin
+            if (SLEEP !== 1'b0 || WLE !== 1'b0 || WE !== 1'b0 || PCH_N !== 1'b0 || sample !== 1'b0 || done !== 1'b0) begin
                 $sformat(reason, "outputs not idle at %0g ns, during reset (SLEEP %b, WLE %b, WE %b, PCH_N %b, sample %b, done %b)",
                          now * 1.0 / NS, SLEEP, WLE, WE, PCH_N, sample, done);
                 fail(RESET);
@@ -150,7 +150,7 @@ module sherd_sequencer_tb;
                 $sformat(reason, "an output is x or z %0d.5 ns into cycle %0d", tick, cycle);
                 fail(UNKNOWN);
             end else if (done) begin
-                if (SLEEP || WLE || WE || !PCH_N || sample) begin
+                if (SLEEP || WLE || WE || PCH_N || sample) begin
                     $sformat(reason, "outputs not idle %0d.5 ns into cycle %0d, after done (SLEEP %b, WLE %b, WE %b, PCH_N %b, sample %b)",
                              tick, cycle, SLEEP, WLE, WE, PCH_N, sample);
                     fail(AFTER_DONE);

@@ -62,3 +62,47 @@ def test_bad_sizes_fail(tmp_path, text, message):
 def test_missing_sizes_file_fails(tmp_path):
     with pytest.raises(sizes.SizesError, match="no such sizes file"):
         netlist.write(tmp_path, tmp_path / "absent.toml")
+
+
+# The macro: every cell once per row, column or macro, and each row's decoder on the literals of its own address
+def test_macro_holds_its_cells():
+    text = netlist.macro()
+    instances = re.findall(r"(?m)^X\S+ .* (\w+)$", text)
+    counts = {name: instances.count(name) for name in set(instances)}
+    assert counts == {"sherd_bitcell": 64, "sherd_row_driver": 8, "sherd_precharge": 8, "sherd_write_driver": 8,
+                      "sherd_sense": 8, "sherd_power": 1, "sherd_gating": 1}
+    assert re.search(r"(?m)^XROW5 AT0 AN1 AT2 WLE_N WL5 VDDA VSS sherd_row_driver$", text)
+    assert re.search(r"(?m)^XROW0 AN0 AN1 AN2 ", text)
+    ports = text.splitlines()[0].split()[2:]
+    assert ports[:4] == ["VDD", "VRET", "VSS", "SLEEP"] and len(ports) == 4 + 3 + 3 + 8 + 8
+
+
+def test_macro_file_stands_alone(tmp_path):
+    text = netlist.write(tmp_path, sizes.SIZES, ["sherd_sram8x8"])[0].read_text()
+    defined = re.findall(r"(?m)^\.subckt (\w+)", text)
+    used = set(re.findall(r"(?m)^X\S+ .* (sherd_\w+)$", text))
+    assert used <= set(defined) and len(defined) == len(set(defined))
+
+
+# The input gating on the kit at tt: every output against its logic, for SLEEP low and high and each input level
+@pytest.mark.parametrize("sleep", [0, 1])
+@pytest.mark.parametrize("level", [0, 1])
+def test_gating_logic(tmp_path, sleep, level):
+    from test_benches import run_top
+    paths = netlist.write(tmp_path, sizes.SIZES, ["sherd_gating"])
+    inputs = ["PCH_N", "WLE", "WE", "ADDR0", "ADDR1", "ADDR2"] + [f"DIN{bit}" for bit in range(8)]
+    outputs = (["PRE_N", "WLE_N", "WRITE"] + [f"AT{bit}" for bit in range(3)] + [f"AN{bit}" for bit in range(3)]
+               + [f"DING{bit}" for bit in range(8)])
+    bench = (f"vdd vdd 0 dc {{vdd}}\nvsleep sleep 0 dc {1.2 * sleep}\n"
+             + "".join(f"v{name} {name} 0 dc {1.2 * level}\n" for name in inputs)
+             + f"xg sleep {' '.join(inputs)} {' '.join(outputs)} vdd 0 sherd_gating\n"
+             + ".control\nop\n" + "".join(f"let o_{name.lower()} = v({name})\n" for name in outputs)
+             + f"print {' '.join('o_' + name.lower() for name in outputs)}\n.endc\n")
+    figures, _ = run_top(tmp_path, [path.name for path in paths], bench, 1.2)
+    awake = not sleep
+    want = {"PRE_N": level and awake, "WLE_N": not (level and awake), "WRITE": level and awake}
+    want.update({f"AT{bit}": level and awake for bit in range(3)})
+    want.update({f"AN{bit}": (not level) and awake for bit in range(3)})
+    want.update({f"DING{bit}": level and awake for bit in range(8)})
+    for name, high in want.items():
+        assert figures[f"o_{name.lower()}"] == pytest.approx(1.2 if high else 0.0, abs=0.01), name

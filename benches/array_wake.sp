@@ -1,0 +1,39 @@
+* SHERD 8x8 macro: writes, retention, wake and read-back, twice, driven by the sequencer through d_cosim
+
+vsup vdd 0 dc {vdd}
+vret vret 0 dc {vret}
+
+* The sequencer's clock (1 ns, rising at 0.5 ns and every ns after) and its reset, bench elements
+vclk clk 0 pulse(0 {vdd} 0.5n 20p 20p 0.48n 1n)
+vrst rst_n 0 pwl 0 0 2.2n 0 2.24n {vdd}
+aclock [clk rst_n] [dclk drst] to_sequencer
+.model to_sequencer adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})
+
+* rtl/sherd_sequencer.v, built by vlnggen below; buses run from their top bit
+asequencer [dclk drst] [dsleep da2 da1 da0 dpch dwle dwe dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dsample dinverse dpass1 dpass0 dexp7 dexp6 dexp5 dexp4 dexp3 dexp2 dexp1 dexp0 ddone] sequencer
+.model sequencer d_cosim simulation="./sherd_sequencer.so"
+adrive [dsleep da2 da1 da0 dpch dwle dwe dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [sleep addr2 addr1 addr0 pch_n wle we din7 din6 din5 din4 din3 din2 din1 din0] to_macro
+.model to_macro dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+
+xmacro vdd vret 0 sleep addr0 addr1 addr2 pch_n wle we din0 din1 din2 din3 din4 din5 din6 din7 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 sherd_sram8x8
+cdout0 dout0 0 5f
+cdout1 dout1 0 5f
+cdout2 dout2 0 5f
+cdout3 dout3 0 5f
+cdout4 dout4 0 5f
+cdout5 dout5 0 5f
+cdout6 dout6 0 5f
+cdout7 dout7 0 5f
+
+.control
+shell ngspice vlnggen $ROOT/rtl/sherd_sequencer.v
+* gear, because the trapezoidal rule rings on the rail's capacitance (design review R3-2)
+option method=gear
+tran 50p 1200n 0 1n
+let vret_a = -i(vret)
+let vdd_a = -i(vsup)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(sleep) v(wle) v(addr0) v(addr1) v(addr2) v(xmacro.vdda) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.bl0) v(xmacro.bl1) v(xmacro.bl2) v(xmacro.bl3) v(xmacro.bl4) v(xmacro.bl5) v(xmacro.bl6) v(xmacro.bl7) v(xmacro.blb0) v(xmacro.blb1) v(xmacro.blb2) v(xmacro.blb3) v(xmacro.blb4) v(xmacro.blb5) v(xmacro.blb6) v(xmacro.blb7) vret_a vdd_a
+.endc
+.end
