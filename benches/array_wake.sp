@@ -12,8 +12,9 @@ aclock [clk rst_n] [dclk drst] to_sequencer
 * rtl/sherd_sequencer.v, built by vlnggen below; buses run from their top bit
 asequencer [dclk drst] [dsleep da2 da1 da0 dpch dwle dwe dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dsample dinverse dpass1 dpass0 dexp7 dexp6 dexp5 dexp4 dexp3 dexp2 dexp1 dexp0 ddone] sequencer
 .model sequencer d_cosim simulation="./sherd_sequencer.so"
+* Before reset the sequencer's outputs are unknown; the bridges then give 0, the idle level of every input.
 adrive [dsleep da2 da1 da0 dpch dwle dwe dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [sleep addr2 addr1 addr0 pch_n wle we din7 din6 din5 din4 din3 din2 din1 din0] to_macro
-.model to_macro dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+.model to_macro dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)
 
 xmacro vdd vret 0 sleep addr0 addr1 addr2 pch_n wle we din0 din1 din2 din3 din4 din5 din6 din7 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 sherd_sram8x8
 cdout0 dout0 0 5f

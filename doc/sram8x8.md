@@ -88,7 +88,7 @@ In the macro bench, `rtl/sherd_sequencer.v` drives the macro's inputs. It runs f
 
 We first write the checkerboard into words 0 to 7 in order, 0x55 into the even words and 0xAA into the odd ones. SLEEP is then held at 1 for the dwell, and as soon as it falls the words are read back three times, 24 read cycles without a pause. The whole sequence runs again with the inverse pattern (0xAA into the even words), and then done rises. A sequence takes 58 cycles, 8 writes, 26 in the dwell and 24 reads.
 
-No cycle of the dwell raises WLE or WE. PCH_N stays low through it, which is where the input gating holds the precharge anyway, and ADDR and DIN rest at 0. The dwell is the parameter DWELL_CYCLES, 26 cycles for the 260 ns given under Power control. Until rst_n rises the outputs stay idle (SLEEP 0, WLE 0, WE 0 and PCH_N 1), and the first cycle starts at the next clock edge. They return to the same state once done is 1.
+No cycle of the dwell raises WLE or WE. PCH_N stays low through it, which is where the input gating holds the precharge anyway, and ADDR and DIN rest at 0. The dwell is the parameter DWELL_CYCLES, 26 cycles for the 260 ns given under Power control. Until rst_n rises the outputs stay idle (SLEEP 0, WLE 0, WE 0 and PCH_N 0, so the precharge holds the bitlines at VDDA), and the first cycle starts at the next clock edge. They return to the same state once done is 1. With PCH_N high in reset, the first precharge of the macro bench charged every bitline from where the operating point left it, and the rail dipped 90 mV at tt.
 
 Beside the macro's inputs, the sequencer gives the bench's post-processing what it needs to read each cycle without working out the sequence again.
 
