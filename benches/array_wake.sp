@@ -26,6 +26,17 @@ cdout5 dout5 0 5f
 cdout6 dout6 0 5f
 cdout7 dout7 0 5f
 
+* Every cell starts holding the inverse of the checkerboard, held by the operating point, so that the first
+* writes flip them all; cells left free start near their metastable point and draw current through the header.
+.ic v(xmacro.xcell0_0.q)=0 v(xmacro.xcell0_0.qb)={vdd} v(xmacro.xcell0_1.q)={vdd} v(xmacro.xcell0_1.qb)=0 v(xmacro.xcell0_2.q)=0 v(xmacro.xcell0_2.qb)={vdd} v(xmacro.xcell0_3.q)={vdd} v(xmacro.xcell0_3.qb)=0 v(xmacro.xcell0_4.q)=0 v(xmacro.xcell0_4.qb)={vdd} v(xmacro.xcell0_5.q)={vdd} v(xmacro.xcell0_5.qb)=0 v(xmacro.xcell0_6.q)=0 v(xmacro.xcell0_6.qb)={vdd} v(xmacro.xcell0_7.q)={vdd} v(xmacro.xcell0_7.qb)=0
+.ic v(xmacro.xcell1_0.q)={vdd} v(xmacro.xcell1_0.qb)=0 v(xmacro.xcell1_1.q)=0 v(xmacro.xcell1_1.qb)={vdd} v(xmacro.xcell1_2.q)={vdd} v(xmacro.xcell1_2.qb)=0 v(xmacro.xcell1_3.q)=0 v(xmacro.xcell1_3.qb)={vdd} v(xmacro.xcell1_4.q)={vdd} v(xmacro.xcell1_4.qb)=0 v(xmacro.xcell1_5.q)=0 v(xmacro.xcell1_5.qb)={vdd} v(xmacro.xcell1_6.q)={vdd} v(xmacro.xcell1_6.qb)=0 v(xmacro.xcell1_7.q)=0 v(xmacro.xcell1_7.qb)={vdd}
+.ic v(xmacro.xcell2_0.q)=0 v(xmacro.xcell2_0.qb)={vdd} v(xmacro.xcell2_1.q)={vdd} v(xmacro.xcell2_1.qb)=0 v(xmacro.xcell2_2.q)=0 v(xmacro.xcell2_2.qb)={vdd} v(xmacro.xcell2_3.q)={vdd} v(xmacro.xcell2_3.qb)=0 v(xmacro.xcell2_4.q)=0 v(xmacro.xcell2_4.qb)={vdd} v(xmacro.xcell2_5.q)={vdd} v(xmacro.xcell2_5.qb)=0 v(xmacro.xcell2_6.q)=0 v(xmacro.xcell2_6.qb)={vdd} v(xmacro.xcell2_7.q)={vdd} v(xmacro.xcell2_7.qb)=0
+.ic v(xmacro.xcell3_0.q)={vdd} v(xmacro.xcell3_0.qb)=0 v(xmacro.xcell3_1.q)=0 v(xmacro.xcell3_1.qb)={vdd} v(xmacro.xcell3_2.q)={vdd} v(xmacro.xcell3_2.qb)=0 v(xmacro.xcell3_3.q)=0 v(xmacro.xcell3_3.qb)={vdd} v(xmacro.xcell3_4.q)={vdd} v(xmacro.xcell3_4.qb)=0 v(xmacro.xcell3_5.q)=0 v(xmacro.xcell3_5.qb)={vdd} v(xmacro.xcell3_6.q)={vdd} v(xmacro.xcell3_6.qb)=0 v(xmacro.xcell3_7.q)=0 v(xmacro.xcell3_7.qb)={vdd}
+.ic v(xmacro.xcell4_0.q)=0 v(xmacro.xcell4_0.qb)={vdd} v(xmacro.xcell4_1.q)={vdd} v(xmacro.xcell4_1.qb)=0 v(xmacro.xcell4_2.q)=0 v(xmacro.xcell4_2.qb)={vdd} v(xmacro.xcell4_3.q)={vdd} v(xmacro.xcell4_3.qb)=0 v(xmacro.xcell4_4.q)=0 v(xmacro.xcell4_4.qb)={vdd} v(xmacro.xcell4_5.q)={vdd} v(xmacro.xcell4_5.qb)=0 v(xmacro.xcell4_6.q)=0 v(xmacro.xcell4_6.qb)={vdd} v(xmacro.xcell4_7.q)={vdd} v(xmacro.xcell4_7.qb)=0
+.ic v(xmacro.xcell5_0.q)={vdd} v(xmacro.xcell5_0.qb)=0 v(xmacro.xcell5_1.q)=0 v(xmacro.xcell5_1.qb)={vdd} v(xmacro.xcell5_2.q)={vdd} v(xmacro.xcell5_2.qb)=0 v(xmacro.xcell5_3.q)=0 v(xmacro.xcell5_3.qb)={vdd} v(xmacro.xcell5_4.q)={vdd} v(xmacro.xcell5_4.qb)=0 v(xmacro.xcell5_5.q)=0 v(xmacro.xcell5_5.qb)={vdd} v(xmacro.xcell5_6.q)={vdd} v(xmacro.xcell5_6.qb)=0 v(xmacro.xcell5_7.q)=0 v(xmacro.xcell5_7.qb)={vdd}
+.ic v(xmacro.xcell6_0.q)=0 v(xmacro.xcell6_0.qb)={vdd} v(xmacro.xcell6_1.q)={vdd} v(xmacro.xcell6_1.qb)=0 v(xmacro.xcell6_2.q)=0 v(xmacro.xcell6_2.qb)={vdd} v(xmacro.xcell6_3.q)={vdd} v(xmacro.xcell6_3.qb)=0 v(xmacro.xcell6_4.q)=0 v(xmacro.xcell6_4.qb)={vdd} v(xmacro.xcell6_5.q)={vdd} v(xmacro.xcell6_5.qb)=0 v(xmacro.xcell6_6.q)=0 v(xmacro.xcell6_6.qb)={vdd} v(xmacro.xcell6_7.q)={vdd} v(xmacro.xcell6_7.qb)=0
+.ic v(xmacro.xcell7_0.q)={vdd} v(xmacro.xcell7_0.qb)=0 v(xmacro.xcell7_1.q)=0 v(xmacro.xcell7_1.qb)={vdd} v(xmacro.xcell7_2.q)={vdd} v(xmacro.xcell7_2.qb)=0 v(xmacro.xcell7_3.q)=0 v(xmacro.xcell7_3.qb)={vdd} v(xmacro.xcell7_4.q)={vdd} v(xmacro.xcell7_4.qb)=0 v(xmacro.xcell7_5.q)=0 v(xmacro.xcell7_5.qb)={vdd} v(xmacro.xcell7_6.q)={vdd} v(xmacro.xcell7_6.qb)=0 v(xmacro.xcell7_7.q)=0 v(xmacro.xcell7_7.qb)={vdd}
+
 .control
 shell ngspice vlnggen $ROOT/rtl/sherd_sequencer.v
 * gear, because the trapezoidal rule rings on the rail's capacitance (design review R3-2)
