@@ -168,9 +168,12 @@ def figures(trace, supply, vret):
         up = edges(time, rail, supply - WAKE_LEFT, True)
         up = up[up > sequence.woken]
         rail_times.append(up[0] - sequence.woken if len(up) else NEVER)
+    # Active cycles: all but the dwell and the cycles of the wake, up to the first cycle that starts with the rail
+    # within WAKE_LEFT of VDD
     active = np.ones_like(time, dtype=bool)
     for sequence, rail_time in zip(found, rail_times):
-        active &= ~((time >= sequence.slept) & (time <= sequence.woken + rail_time))
+        awake = sequence.woken + math.ceil(rail_time / CYCLE - 1e-9) * CYCLE
+        active &= ~((time >= sequence.slept) & (time < awake))
     drops = [max(at(trace, "vdda", sequence.woken - GUARD) - min(at(trace, f"{side}{bit}", sequence.woken - GUARD)
                                                          for side in ("bl", "blb") for bit in range(BITS)), 0.0)
              for sequence in found]

@@ -7,8 +7,8 @@ SHERD sizes SRAM for duty-cycled sensor nodes in IHP SG13G2. The memory spends m
 | `sherd_bitcell` | sized by `sherd size cell`, schematic, thin-cell layout and benches (data-retention voltage included) built, signed off on the netlist extracted with R and C |
 | `sherd_precharge`, `sherd_write_driver`, `sherd_sense`, `sherd_row_driver` | sized by `sherd size periphery`, schematic, layout on the bitcell's pitch and function benches, signed off on the netlist extracted with R and C |
 | `sherd_power` | header, clamp, decap and break-before-make driver, sized by `sherd size power`, schematic, layout (header and decap folded into rows) and the `power` bench, signed off on the netlist extracted with R and C |
-| `sherd_sram8x8` | not built yet (see `signoff/pending`) |
-| sequencer | `rtl/sherd_sequencer.v` and its Icarus Verilog testbench built, run in `make test` by `make tb`; the macro bench that runs it through Verilator is not built yet |
+| `sherd_sram8x8` | schematic written by `sherd netlist` (the cells with the input gating `sherd_gating`), and the `array_wake` bench with its post-processing; the bench runs outside CI with `signoff/macro.toml`, and the layout is not built yet (see `signoff/pending`) |
+| sequencer | `rtl/sherd_sequencer.v` and its Icarus Verilog testbench built, run in `make test` by `make tb`; the macro bench runs the same RTL through Verilator and ngspice's d_cosim |
 | EKV device fit | sweeps at every corner, fit, gm/ID check and output-family check built, run in `make test`; the short-channel current misses its 10 % bar at 26 of 531 cold-corner fits (see `signoff/pending`) |
 | cell sizing | EKV cell model, grid search and bench confirmation built, run in `make test` |
 | periphery sizing | EKV currents on the loads of the extracted bitcell, run in `make test` |
@@ -33,7 +33,7 @@ Beside those it needs Python 3.11 or newer, GNU make, Icarus Verilog and Verilat
     make         # fit and check the device model, size the cell, the periphery and the power switches, build every view, confirm the sizes and sign off
     make test    # every layout and netlist built from source, our own rule checks, the sequencer's testbench, unit tests, the device fit and its check, the sizing and its confirmation, then `signoff run signoff/sherd.toml`
 
-Both create the virtual environment on a fresh machine. `make tb` builds the sequencer's testbench with Icarus Verilog and runs it. It prints `TB PASS`, or a `TB FAIL` line for each check that fails and exits with an error. `make views` builds only the netlists and layouts from `design/sizes.toml`, which is what a planted size fault uses. `make rules` runs our own LU.b and wide-metal spacing measurement (`rules/check.py`) on the layout of every cell that `make layouts` draws. `make` also copies the fresh netlists, sizes, sizing reports and confirmation into `netlists/`, `design/` and `doc/`, where they are committed. `make test` leaves those alone and writes its own under build/, and the sign-off's rebuilt check compares the two.
+Both create the virtual environment on a fresh machine. `make tb` builds the sequencer's testbench with Icarus Verilog and runs it. The macro bench, one run of which takes about 8 minutes on one thread, runs outside CI: `signoff sim signoff/macro.toml array_wake --corner CORNER --schematic` builds the sequencer with vlnggen and prints the wake, the read-back errors and the rail's figures. It prints `TB PASS`, or a `TB FAIL` line for each check that fails and exits with an error. `make views` builds only the netlists and layouts from `design/sizes.toml`, which is what a planted size fault uses. `make rules` runs our own LU.b and wide-metal spacing measurement (`rules/check.py`) on the layout of every cell that `make layouts` draws. `make` also copies the fresh netlists, sizes, sizing reports and confirmation into `netlists/`, `design/` and `doc/`, where they are committed. `make test` leaves those alone and writes its own under build/, and the sign-off's rebuilt check compares the two.
 
 The EKV fit has three steps, which `make fit-check` runs in order.
 

@@ -1,4 +1,4 @@
-# sherd_sram8x8 (periphery, power cells and sequencer built, macro not built yet)
+# sherd_sram8x8 (cells, sequencer and schematic built, layout not built yet)
 
 `sherd_sram8x8` holds 8 words of 8 bits, one word to a row of bitcells. The array and its periphery (row drivers, precharge, write drivers and sense) sit on a gated rail VDDA, so every word line and bitline swings to the same voltage as the cells. Only the power control, with the input gating described below, and the output isolation stay on VDD. In retention VDDA is held near VRET by an NMOS clamp, and in active mode a PMOS header ties it to VDD. The macro has no clock, and a sequencer outside it drives the phases of a 10 ns cycle.
 
@@ -46,7 +46,7 @@ The write driver pulls only the bitline that must go low. The other one stays wh
 
 ## Input gating
 
-The periphery takes its controls from the VDD domain, gated by SLEEP once for the whole macro in a gating cell on VDD beside `sherd_power`, which is drawn with the macro. Every gate on VDDA is then driven to 0 or to VDD, which turns a PMOS on VDDA fully off at any rail, and no channel joins VDD to VDDA except the header.
+The periphery takes its controls from the VDD domain, gated by SLEEP once for the whole macro in `sherd_gating`, a subcircuit on VDD beside `sherd_power` in the macro's netlist, which is drawn with the macro. Its gates are NAND2, NAND3, NOR2 and inverters of 0.3/0.13 um NMOS and 0.6/0.13 um PMOS (0.6 and 0.3 in the NAND's series NMOS and parallel PMOS), sized by hand: each drives at most eight cells' gates. Every gate on VDDA is then driven to 0 or to VDD, which turns a PMOS on VDDA fully off at any rail, and no channel joins VDD to VDDA except the header.
 
 | Signal | Logic | Drives |
 |---|---|---|
