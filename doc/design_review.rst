@@ -440,3 +440,68 @@ The plan's power control held a header, a clamp and their driver. ``sherd size p
      - low
      - ``sherd size power`` measures a decap finger in ngspice at each corner, charge over a ramp up and down from VRET to VDD (the mean leaves the gate's leakage out), and its length is fixed at 2 um. The macro's extracted rail will include the decap, which the wake prediction must not count twice.
      - ``tests/test_array.py`` (the decap's capacitance near VDD against the device's own cgg, within 10 %)
+
+Review of the macro's schematic and its bench
+---------------------------------------------
+
+The macro's netlist, its input gating and the ``array_wake`` bench were built with two departures from the plan: the gating of P9-1 is a subcircuit ``sherd_gating`` in the macro's netlist, not a part of ``sherd_power``, and the bench runs outside CI (``signoff/macro.toml``), because one run of the 1.2 us sequence took 7 to 9 minutes on one thread. One reviewer who had no part in the work was given the plan's sections on the macro, the sequencer, the benches and the CI budget, the earlier review cases, and the change (2026-12-24), and worked it by reading and with Python checks of ``sherd.wake`` on traces of its own; it did not run the bench. It found the gating right in retention (every control that reaches VDDA at its retention level, and no channel from VDD to VDDA but the header), the wiring of the macro and the bench right, and the figures right on its traces but for the droop case below. It did not check the real traces, the run times or mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M11-1
+     - The sequencer holds every input still in the dwell, so no run shows the gating at work: a gating that left ADDR and DIN ungated passes every row of the bench.
+     - medium
+     - The gating's logic is checked on its own in CI, every output at both SLEEP levels and both input levels. A dwell with the inputs cycling is not run yet (closing note).
+     - ``tests/test_netlist.py`` (the gating on the kit at tt)
+   * - M11-2
+     - The comparison of the dwell's current with a DC point mixed the sums: at ss_hot and ff_hot the gating's leakage was already in the DC figure quoted.
+     - medium
+     - The text gives each part and the sum: 2.20 nA, 11.6 nA and 579 nA against the bench's 4.74 nA, 14.3 nA and 574 nA.
+     - The "Macro bench" section of ``doc/sram8x8.md``
+   * - M11-3
+     - The bench's 1 GHz clock has 20 ps edges, which put breakpoints in every nanosecond and keep the step far below 1 ns through the dwell; this may be much of the run time that keeps the bench out of CI.
+     - medium
+     - Not mended yet: the run must be timed again with slower clock edges before the bench's place in CI is settled (closing note).
+     - none
+   * - M11-4
+     - With the bench outside CI, no CI run simulates the macro: a netlist change that breaks the wake passes CI. The CI times behind the departure were taken with other runs on the machine.
+     - medium
+     - The rows stay in ``signoff/pending`` with the reason, the schematic figures of the four corners are in ``doc/sram8x8.md``, and the departure is recorded here. A single corner in CI is still to be weighed once M11-3 is timed.
+     - ``signoff/pending``
+   * - M11-5
+     - The hold time after WLE falls is not printed by the bench; the stray count only checks a fixed 2 ns window, and WLE_N now drives eight rows from one gate.
+     - low
+     - Not mended yet (closing note).
+     - none
+   * - M11-6
+     - The droop counted time outside the active cycles, before the first cycle and after the last: a 60 mV dip there read as 60 mV.
+     - low
+     - The active span runs from the first cycle's start to the end of the last read's cycle.
+     - ``tests/test_wake.py`` (a dip after the last read)
+   * - M11-7
+     - The doc's reading of the traces gave edges 7.98 ns apart against a figure of 8.03 ns.
+     - low
+     - The reading now names the first sequence's edges (8.00 ns) and says the figure is the second sequence's.
+     - ``doc/sram8x8.md``
+   * - M11-8
+     - The inverter that makes not SLEEP drives fourteen gates, not eight at most.
+     - low
+     - The text says so.
+     - ``doc/sram8x8.md``
+   * - M11-9
+     - P9-1 above still says ``sherd_power`` gates the inputs, and the doc said the post-processing reads the sequencer's extra outputs, which it does not.
+     - low
+     - The gating now sits in ``sherd_gating`` (this section), and the doc says the extra outputs are not used yet.
+     - ``doc/sram8x8.md``
+   * - M11-10
+     - The worst case of review case R3-3, the header's leakage at sf_hot and 1.32 V, is never run on the macro.
+     - low
+     - Not run yet: the header study's table gives VRET sourcing 11.8 nA there on the schematic array (closing note).
+     - ``doc/power_study.md``

@@ -170,7 +170,12 @@ def figures(trace, supply, vret):
         rail_times.append(up[0] - sequence.woken if len(up) else NEVER)
     # Active cycles: all but the dwell and the cycles of the wake, up to the first cycle that starts with the rail
     # within WAKE_LEFT of VDD
-    active = np.ones_like(time, dtype=bool)
+    enables = edges(time, trace["wle"], supply / 2, True)
+    if len(enables) == 0:
+        raise WakeError("WLE never rises")
+    # from the start of the first cycle to the end of the last read's cycle, so that reset and the end stay out
+    first = enables[0] - 5e-9
+    active = (time >= first) & (time <= found[-1].samples[-1][0] + HOLD)
     for sequence, rail_time in zip(found, rail_times):
         awake = sequence.woken + math.ceil(rail_time / CYCLE - 1e-9) * CYCLE
         active &= ~((time >= sequence.slept) & (time < awake))

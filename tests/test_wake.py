@@ -108,6 +108,21 @@ def test_dwell_currents_in_both_orders(tmp_path, currents):
     assert figures["retention_na"] == pytest.approx(3.5, rel=1e-3)
 
 
+# A dip after the last read's cycle, once the sequence is done, is no active cycle's droop.
+def test_droop_leaves_out_the_end(traces, tmp_path):
+    lines = traces["first_read"].read_text().splitlines()
+    last = [float(value) for value in lines[-1].split()]
+    vdda = wake.COLUMNS.index("vdda")
+    for number in range(1, 21):
+        row = list(last)
+        row[0] = last[0] + number * STEP
+        row[vdda] = VDD - 0.06
+        lines.append(" ".join(f"{value:.9g}" for value in row))
+    dipped = tmp_path / "dip.dat"
+    dipped.write_text("\n".join(lines) + "\n")
+    assert wake.figures(wake.read(dipped), VDD, VRET)["droop_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_truncated_trace_fails(traces, tmp_path):
     text = traces["first_read"].read_text().splitlines()
     cut = tmp_path / "cut.dat"

@@ -46,7 +46,7 @@ The write driver pulls only the bitline that must go low. The other one stays wh
 
 ## Input gating
 
-The periphery takes its controls from the VDD domain, gated by SLEEP once for the whole macro in `sherd_gating`, a subcircuit on VDD beside `sherd_power` in the macro's netlist, which is drawn with the macro. Its gates are NAND2, NAND3, NOR2 and inverters of 0.3/0.13 um NMOS and 0.6/0.13 um PMOS (0.6 and 0.3 in the NAND's series NMOS and parallel PMOS), sized by hand: each drives at most eight cells' gates. Every gate on VDDA is then driven to 0 or to VDD, which turns a PMOS on VDDA fully off at any rail, and no channel joins VDD to VDDA except the header.
+The periphery takes its controls from the VDD domain, gated by SLEEP once for the whole macro in `sherd_gating`, a subcircuit on VDD beside `sherd_power` in the macro's netlist, which is drawn with the macro. Its gates are NAND2, NAND3, NOR2 and inverters of 0.3/0.13 um NMOS and 0.6/0.13 um PMOS (0.6 and 0.3 in the NAND's series NMOS and parallel PMOS), sized by hand: each drives at most eight cells' gates, but for the inverter that makes not SLEEP, which drives fourteen gates of the gating itself. Every gate on VDDA is then driven to 0 or to VDD, which turns a PMOS on VDDA fully off at any rail, and no channel joins VDD to VDDA except the header.
 
 | Signal | Logic | Drives |
 |---|---|---|
@@ -90,7 +90,7 @@ We first write the checkerboard into words 0 to 7 in order, 0x55 into the even w
 
 No cycle of the dwell raises WLE or WE. PCH_N stays low through it, which is where the input gating holds the precharge anyway, and ADDR and DIN rest at 0. The dwell is the parameter DWELL_CYCLES, 26 cycles for the 260 ns given under Power control. Until rst_n rises the outputs stay idle (SLEEP 0, WLE 0, WE 0 and PCH_N 0, so the precharge holds the bitlines at VDDA), and the first cycle starts at the next clock edge. They return to the same state once done is 1. With PCH_N high in reset, the first precharge of the macro bench charged every bitline from where the operating point left it, and the rail dipped 90 mV at tt.
 
-Beside the macro's inputs, the sequencer gives the bench's post-processing what it needs to read each cycle without working out the sequence again.
+Beside the macro's inputs, the sequencer gives the cycle's place in the sequence and the word that DOUT must carry. The macro bench's post-processing does not use them yet: it reads ADDR and DOUT from the traces and works the expected word out from the address.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -135,9 +135,9 @@ The figures on the schematic come from `signoff sim signoff/sherd.toml array_wak
 | Bitline below VDDA at the dwell's end, mV | at most 20 | 0.006 | 0.039 | 0.024 | 0.170 |
 | Run time on one thread, s | | 422 | 517 | 442 | 438 |
 
-The wake is the first read at every corner: its sampling edge comes 8 ns into the first cycle after SLEEP falls, and the rail is within 50 mV of VDD after about 2 ns. Read from the traces at tt, SLEEP falls at 344.55 ns, WLE falls at 352.53 ns with DOUT at 0x55 (word 0 of the first sequence) and VDDA at 1.1999 V, and VDDA stands at 1.149 V 2.03 ns after SLEEP falls, as the figures say.
+The wake is the first read at every corner: its sampling edge comes 8 ns into the first cycle after SLEEP falls, and the rail is within 50 mV of VDD after about 2 ns. Read from the traces at tt, in the first sequence SLEEP falls at 344.54 ns and WLE at 352.54 ns, 8.00 ns later, with DOUT at 0x55 (word 0) and VDDA at 1.1999 V, and VDDA stands at 1.149 V 2.03 ns after SLEEP falls. The figure, 8.03 ns, is the second sequence's, the worse of the two.
 
-The current at the dwell's end is compared with a DC operating point of the same circuit in retention: the array and `sherd_power` from the header study (1.44 nA at tt, 11.6 nA with ss_hot's and 578 nA with ff_hot's) plus `sherd_gating`'s own leakage (0.76 nA, 4.72 nA and 169 nA, ngspice operating points of the schematic gating with SLEEP high and every input low). At ff_hot the two agree within 1 %, at ss_hot the bench reads 23 % more, and at tt 2.2 times more (4.74 nA against 2.20 nA): after 260 ns of dwell the floating nodes of the periphery and the cells' internal charge are still relaxing, which the DC point has finished. The bench's figure is what a macro draws at the end of a short dwell, not its steady state.
+The current at the dwell's end is compared with a DC operating point of the same circuit in retention: the array and `sherd_power` from the header study, from VRET and from VDD together (1.44 nA at tt, 6.92 nA at ss_hot and 410 nA at ff_hot), plus `sherd_gating`'s own leakage (0.76 nA, 4.72 nA and 169 nA, ngspice operating points of the schematic gating with SLEEP high and every input low), 2.20 nA, 11.6 nA and 579 nA in all. At ff_hot the bench agrees within 1 % (574 nA), at ss_hot it reads 23 % more (14.3 nA), and at tt 2.2 times more (4.74 nA): after 260 ns of dwell the floating nodes of the periphery and the cells' internal charge are still relaxing, which the DC point has finished. The bench's figure is what a macro draws at the end of a short dwell, not its steady state.
 
 `sherd predict wake`, on the loads of the power sizing, gives 8.93 ns at tt, 9.02 ns at ss_cold, 9.14 ns at ss_hot and 8.80 ns at ff_hot: within 25 % of the bench's rail time plus the read access of 8 ns (10.03 ns, 10.13 ns, 10.71 ns and 9.94 ns), 11 % to 15 % short. Its rail time alone, 0.93 ns at tt, is 54 % short of the macro's 2.03 ns, because it leaves out the driver's delay from SLEEP to the header's gate, about 1.1 ns. The check belongs to the extracted macro, so `sizing:wake_prediction` stays in `signoff/pending`.
 
