@@ -120,7 +120,7 @@ The testbench `tb/sherd_sequencer_tb.v` checks the sequencer from its outputs al
 | `wl_strays` | word-line excursions above 20 % of VDDA outside the cycles that address their row, from WLE rising to 2 ns after it falls |
 | `bitline_drop_mv` | the largest gap between VDDA and a bitline at the dwell's end |
 
-The figures on the schematic come from `signoff sim signoff/sherd.toml array_wake --corner C --schematic` with the bench of commit 20f6a28, whose entry then stood in `signoff/sherd.toml` and now stands in `signoff/macro.toml` (2026-12-24), one run a corner on one thread each, and `sherd.wake` of commit e0619fe on the traces those runs wrote.
+The figures on the schematic come from `signoff sim signoff/sherd.toml array_wake --corner C --schematic` with the bench of commit 20f6a28, whose entry then stood in `signoff/sherd.toml` and now stands in `signoff/macro.toml` (2026-12-24), one run a corner on one thread each, and `sherd.wake` of commit d51ab30 on the traces those runs wrote.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
