@@ -24,7 +24,7 @@ Plan review
      - A header sized for a 75 ns wake lets VDDA fall to about 0.2 V under read cycles at ss_cold, while a header that carries the load wakes in a few ns, so halving it still passes. Halving a minimum-width header can't be drawn.
      - high
      - Size the header for an active droop within 50 mV at ss_cold and ss_hot, draw it as an even number of fingers at twice the minimum width, include the read charge in the wake prediction, and list header_w_halved as an expected miss with its figure.
-     - not covered yet (the power switches are not built)
+     - header_w_halved is listed in signoff/pending as not caught.
    * - DR-3
      - A PMOS clamp with its n-well on VDD needs 1 us to 3.4 us to bring VDDA to 520 mV at ss_cold, and the dwell ended exactly on the 520 mV limit.
      - high
